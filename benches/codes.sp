@@ -51,12 +51,21 @@ while n lt 24
   meas tran b0 find v(code0) at=$&tread
   meas tran b1 find v(code1) at=$&tread
   meas tran b2 find v(code2) at=$&tread
-  let code = (b0 + 2*b1 + 4*b2)/vsupply
+  let bits = vector(3)
+  let bits[0] = b0/vsupply
+  let bits[1] = b1/vsupply
+  let bits[2] = b2/vsupply
+  let code = bits[0] + 2*bits[1] + 4*bits[2]
   let want = expected[n]
-  if abs(code - want) gt 0.5
+
+  * a bit more than 10% of the supply away from both rails is unknown and counts as an error
+  let unknown = vecmin(abs(bits - 0.5)) lt 0.4
+  let wrong = abs(code - want) gt 0.5
+  let bad = unknown + wrong
+  if bad gt 0
     let errors = errors + 1
   end
-  echo "conversion $&n expected $&want read $&code"
+  echo "conversion $&n expected $&want read $&code unknown $&unknown"
   let n = n + 1
 end
 echo "code_errors = $&errors"

@@ -58,8 +58,10 @@ while k lt 132
   meas tran b0 find v(code0) at=$&tread
   meas tran b1 find v(code1) at=$&tread
   meas tran b2 find v(code2) at=$&tread
-  let code = (b0 + 2*b1 + 4*b2)/vsupply
-  echo "$&tsample $&code" >> codes.txt
+  let bit0 = b0/vsupply
+  let bit1 = b1/vsupply
+  let bit2 = b2/vsupply
+  echo "$&tsample $&bit0 $&bit1 $&bit2" >> codes.txt
   let k = k + 1
 end
 .endc

@@ -47,6 +47,16 @@ meas ac dc_gain_db find loop_db at=1k
 meas ac unity_hz when loop_db=0
 meas ac phase_deg find loop_deg when loop_db=0
 let phase_margin_deg = 180 + phase_deg
-echo "phase_margin_deg = $&phase_margin_deg"
+echo "dc_gain_db = $&dc_gain_db"
+
+* a loop with positive feedback reads above 180 deg, and one with no DC gain never crossed unity
+let positive = phase_margin_deg gt 180
+let weak = dc_gain_db lt 0
+let broken = positive + weak
+if broken gt 0
+  echo "stability: loop gain of the wrong sign or under 0 dB at DC"
+else
+  echo "phase_margin_deg = $&phase_margin_deg"
+end
 .endc
 .end

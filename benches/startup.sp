@@ -29,10 +29,11 @@ XCw vbp 0 cparasitic c=50f
 set num_threads=1
 option method=gear reltol=1e-4
 let worst = 0
+let failures = 0
 foreach ramp 1e-7 1e-5
   alterparam ramp = $ramp
   reset
-  save v(vdd) @n.xbias.xmref.nsg13_lv_pmos[ids]
+  save v(vdd) v(t4) v(xbias.x) @n.xbias.xmref.nsg13_lv_pmos[ids]
   let tstop = $ramp + 3e-6
   let tend = tstop - 10e-9
   tran 1n $&tstop uic
@@ -41,6 +42,14 @@ foreach ramp 1e-7 1e-5
   let v95 = 0.95*vfinal
   meas tran t95 when v(vdd)=$&v95 cross=1
   meas tran ifinal find ibias at=$&tend
+
+  * the loop holds x at t4, so the reference is V(t4)/R_ref only while x/t4 is near 1
+  meas tran xfinal find v(xbias.x) at=$&tend
+  meas tran t4final find v(t4) at=$&tend
+  let ratio = xfinal/t4final
+  echo "bias_ratio = $&ratio"
+  let wrong = abs(ratio - 1) gt 0.2
+  let failures = failures + wrong
 
   * latest time the reference current lies outside 2% of its final value
   let outside = abs(ibias - ifinal) gt 0.02*abs(ifinal)
@@ -52,7 +61,12 @@ foreach ramp 1e-7 1e-5
   end
   destroy tran1
 end
-let settle_us = worst*1e6
-echo "settle_us = $&settle_us"
+* a bias that settles away from V(t4)/R_ref prints no figure, so the row fails
+if failures gt 0
+  echo "startup: final bias current outside 20% of V(t4)/R_ref"
+else
+  let settle_us = worst*1e6
+  echo "settle_us = $&settle_us"
+end
 .endc
 .end

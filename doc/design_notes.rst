@@ -142,3 +142,25 @@ Device currents lost on reset
    In the start-up bench the ``save`` of the reference device's current was cleared by the
    ``reset`` between the two ramps, so the current read as a scalar and the measure failed.
    The ``save`` now follows each ``reset``.
+
+Checks that could not fail
+   Four benches passed on a broken circuit. A slice that never flips ended every offset
+   search at the window edge and read a sigma of about 0.4 mV, a bias with its OTA inputs
+   swapped settled at -157 pA and printed a start-up time, a code bit at half the supply
+   read as a valid code, and a loop of the wrong sign read a phase margin of 270 deg. Each
+   bench now refuses its own failure. The start-up bench prints no figure when the reference
+   node ends more than 20 % away from t4 (the swapped OTA gives a ratio of 4.5e-6, scratch
+   run at tt). The stability bench prints no phase margin when the margin reads above
+   180 deg or the loop gain at DC is under 0 dB (the swapped OTA gives -43.9 dB and no unity
+   crossing; the loop formula with its sign inverted reads 266 deg; both scratch runs at tt).
+   The codes bench and the converter record treat a bit more than 10 % of the supply away
+   from both rails as an error, bit by bit, because a half-level top bit summed into a code
+   reads as code 2.
+
+Spectrum plot without a known answer
+   The plot's frequency axis and levels had no test, so a halved axis or 20 log of power
+   passed every test, and a 100-line record was plotted and titled. The axis and levels now
+   come from one function with known-answer tests (a full-scale tone in bin 15 of 128 at
+   117.1875 MHz and 0 dBFS, a half-amplitude tone at -6.02 dBFS), and the plot refuses a
+   record of the wrong length. ``make sine`` now ends with the status of its sign-off run.
+

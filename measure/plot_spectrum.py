@@ -20,15 +20,21 @@ class Parser(argparse.ArgumentParser):
         raise ValueError(message)
 
 
+def spectrum_lines(codes):
+    # Bin k of an N-point record lies at k fs / N; power is already a mean square, so 10 log
+    power = power_spectrum(codes)[1:]
+    level = 10 * np.log10(np.maximum(power / FULL_SCALE_POWER, 10 ** (FLOOR_DBFS / 10)))
+    bins = np.arange(1, power.size + 1)
+    frequency = bins * SAMPLE_RATE_HZ / len(codes) / 1e6
+    return bins, frequency, level
+
+
 def draw(codes, cycles):
     from matplotlib.backends.backend_agg import FigureCanvasAgg
     from matplotlib.figure import Figure
 
     sndr = sndr_db(codes, cycles)
-    power = power_spectrum(codes)[1:]
-    level = 10 * np.log10(np.maximum(power / FULL_SCALE_POWER, 10 ** (FLOOR_DBFS / 10)))
-    bins = np.arange(1, power.size + 1)
-    frequency = bins * SAMPLE_RATE_HZ / len(codes) / 1e6
+    bins, frequency, level = spectrum_lines(codes)
     bottom = min(level.min(), -60.0) - 5
 
     # PLOT
@@ -56,11 +62,14 @@ def main(argv=None):
     parser.add_argument("codes", help="codes.txt of a converter run")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--cycles", type=int, default=15, help="input cycles in the record")
+    parser.add_argument("--points", type=int, default=128, help="conversions the record must hold")
 
     # Render in memory first so that a failure leaves no PNG behind
     try:
         args = parser.parse_args(argv)
         _, codes = read_codes(args.codes)
+        if codes.size != args.points:
+            raise ValueError(f"{args.codes}: {codes.size} conversions, expected {args.points}")
         image = draw(codes, args.cycles)
         Path(args.output).write_bytes(image)
     except (ValueError, OSError) as error:

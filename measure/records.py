@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
-CODE_TOLERANCE = 0.05
-TOP_CODE = 7
+BIT_TOLERANCE = 0.1  # share of the supply a bit may sit away from its rail
+BITS = 3
 
 
 class RecordError(ValueError):
@@ -28,24 +28,30 @@ def read_codes(path):
         raise RecordError(f"{path}: empty record")
 
     # LINES
+    # Each line holds the sampling time and the code bits, LSB first, as shares of the supply.
+    # A bit away from both rails is unknown and fails the record, because summing levels
+    # would read a half-level MSB as a valid lower code.
     times = []
     codes = []
     for number, line in enumerate(text.splitlines(), start=1):
         where = f"{path}:{number}"
         fields = line.split()
-        if len(fields) != 2:
-            raise RecordError(f"{where}: expected 2 columns (time, code), found {len(fields)}")
+        if len(fields) != BITS + 1:
+            raise RecordError(f"{where}: expected {BITS + 1} columns (time, bit 0 to bit {BITS - 1}), found {len(fields)}")
         for field in fields:
             if not NUMBER.fullmatch(field):
                 raise RecordError(f"{where}: {field!r} is not a number")
-        time, value = float(fields[0]), float(fields[1])
-        if not (np.isfinite(time) and np.isfinite(value)):
+        values = [float(field) for field in fields]
+        if not all(np.isfinite(values)):
             raise RecordError(f"{where}: number out of range")
 
-        code = round(value)
-        if abs(value - code) > CODE_TOLERANCE or not 0 <= code <= TOP_CODE:
-            raise RecordError(f"{where}: code {fields[1]} is not within {CODE_TOLERANCE} of an integer 0..{TOP_CODE}")
-        times.append(time)
+        code = 0
+        for position, level in enumerate(values[1:]):
+            bit = round(level)
+            if bit not in (0, 1) or abs(level - bit) > BIT_TOLERANCE:
+                raise RecordError(f"{where}: bit {position} at {fields[position + 1]} of the supply is not within {BIT_TOLERANCE} of a rail")
+            code += bit << position
+        times.append(values[0])
         codes.append(code)
 
     # ORDER

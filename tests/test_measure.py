@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure.plot_spectrum import spectrum_lines  # noqa: E402
 from measure.records import RecordError, read_codes  # noqa: E402
 from measure.spectrum import FULL_SCALE_POWER, missing_codes, power_spectrum, sfdr_dbc, sndr_db  # noqa: E402
 
@@ -42,9 +43,13 @@ def fitted_sndr_db(values, cycles):
 
 
 def write_record(path, codes, start=2.5e-9, period=1e-9):
-    # Nudge codes off-integer the way bridged logic levels do
-    nudges = np.resize([0.0, 1e-7, -0.01, 0.04, -0.04, 2e-3], len(codes))
-    lines = [f"{start + i * period:.9e} {code + nudge:.9e}" for i, (code, nudge) in enumerate(zip(codes, nudges))]
+    # Nudge bits off their rails the way bridged logic levels do
+    nudges = np.resize([0.0, 1e-7, 0.01, 0.09, 0.04, 2e-3], len(codes))
+    lines = []
+    for i, (code, nudge) in enumerate(zip(codes, nudges)):
+        bits = [(code >> position) & 1 for position in range(3)]
+        levels = " ".join(f"{bit - nudge if bit else nudge:.9e}" for bit in bits)
+        lines.append(f"{start + i * period:.9e} {levels}")
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -182,9 +187,9 @@ def test_missing_codes(absent, expected):
 # READING A RECORD
 def test_read_record(tmp_path):
     record = tmp_path / "codes.txt"
-    record.write_text("1.234500000e-08 3.0000001\n2.234500000e-08 2.99\n3.2345e-08 -0.04\n4.2345e-08 7.04")
+    record.write_text("1.234500000e-08 1.0000001 0.99 0\n2.234500000e-08 0.01 1 0.95\n3.2345e-08 -0.04 0.09 0\n4.2345e-08 1.04 0.91 1.09")
     times, codes = read_codes(record)
-    assert codes.tolist() == [3, 3, 0, 7]
+    assert codes.tolist() == [3, 6, 0, 7]
     assert codes.dtype.kind == "i"
     assert times == pytest.approx([1.2345e-08, 2.2345e-08, 3.2345e-08, 4.2345e-08], rel=1e-12)
 
@@ -199,20 +204,23 @@ BAD_RECORDS = {
     "empty": "",
     "blank": "  \n\n",
     "one column": "1e-9\n",
-    "three columns": "1e-9 3 4\n",
-    "blank line inside": "1e-9 3\n\n3e-9 4\n",
-    "word": "1e-9 three\n",
-    "bad time": "t1 3\n",
-    "nan": "1e-9 nan\n",
-    "inf": "1e-9 inf\n",
-    "overflow": "1e999 3\n",
-    "off integer": "1e-9 3.06\n",
-    "half code": "1e-9 3.5\n",
-    "above top": "1e-9 8\n",
-    "below zero": "1e-9 -1\n",
-    "just above top": "1e-9 7.06\n",
-    "repeated time": "1e-9 3\n2e-9 4\n2e-9 5\n",
-    "time going back": "2e-9 3\n1e-9 4\n",
+    "two columns": "1e-9 3\n",
+    "five columns": "1e-9 1 1 0 0\n",
+    "blank line inside": "1e-9 1 1 0\n\n3e-9 0 0 1\n",
+    "word": "1e-9 one 1 0\n",
+    "bad time": "t1 1 1 0\n",
+    "nan": "1e-9 nan 1 0\n",
+    "inf": "1e-9 1 inf 0\n",
+    "overflow": "1e999 1 1 0\n",
+    "half bit 0": "1e-9 0.5 1 0\n",
+    "half bit 2": "1e-9 0 0 0.5\n",
+    "low bit just off ground": "1e-9 0.11 1 0\n",
+    "high bit just off supply": "1e-9 1 0.89 0\n",
+    "above supply": "1e-9 1 1 1.11\n",
+    "below ground": "1e-9 -0.11 1 0\n",
+    "bit of 2": "1e-9 2 0 0\n",
+    "repeated time": "1e-9 1 1 0\n2e-9 0 0 1\n2e-9 1 0 1\n",
+    "time going back": "2e-9 1 1 0\n1e-9 0 0 1\n",
 }
 
 
@@ -310,7 +318,7 @@ def test_post_wrong_point_count(tmp_path, points):
 
 def test_post_bad_code_at_end(tmp_path):
     record = write_record(tmp_path / "codes.txt", ideal_codes())
-    record.write_text(record.read_text().rstrip("\n").rsplit("\n", 1)[0] + "\n1.3e-07 8.0\n")
+    record.write_text(record.read_text().rstrip("\n").rsplit("\n", 1)[0] + "\n1.3e-07 1 1 0.6\n")
     check_post_fails(tmp_path)
 
 
@@ -343,7 +351,7 @@ def test_plot(tmp_path):
     assert image.read_bytes().startswith(b"\x89PNG\r\n\x1a\n")
 
 
-@pytest.mark.parametrize("name", ["empty", "off integer", "time going back"])
+@pytest.mark.parametrize("name", ["empty", "half bit 2", "time going back"])
 def test_plot_bad_record(tmp_path, name):
     record = tmp_path / "codes.txt"
     record.write_text(BAD_RECORDS[name])
@@ -367,3 +375,54 @@ def test_plot_no_record(tmp_path):
     result = plot(str(tmp_path / "codes.txt"), str(tmp_path / "spectrum.png"))
     assert result.returncode != 0
     assert list(tmp_path.iterdir()) == []
+
+
+# SPECTRUM LINES
+def test_spectrum_lines_known_answer():
+    # A full-scale tone in bin 15 of 128 at 1 GS/s lies at 117.1875 MHz and 0 dBFS; a tone of
+    # half that amplitude in bin 40 lies at 312.5 MHz and -6.02 dBFS, which 20 log of power
+    # would read as -12.04 dB
+    values = 3.5 + tone(4.0, CYCLES, 0.3) + tone(2.0, 40, 1.0)
+    bins, frequency, level = spectrum_lines(values)
+    assert bins[0] == 1 and bins[-1] == POINTS // 2
+    assert frequency[CYCLES - 1] == pytest.approx(117.1875, abs=1e-9)
+    assert frequency[40 - 1] == pytest.approx(312.5, abs=1e-9)
+    assert frequency[-1] == pytest.approx(500.0, abs=1e-9)
+    assert level[CYCLES - 1] == pytest.approx(0.0, abs=1e-9)
+    assert level[40 - 1] == pytest.approx(-6.0206, abs=1e-3)
+    assert level.argmax() == CYCLES - 1
+    others = np.delete(level, [CYCLES - 1, 40 - 1])
+    assert others.max() < -100
+
+
+def test_spectrum_lines_other_length():
+    # The axis follows the record length: bin 31 of 256 at 1 GS/s is 121.09375 MHz
+    _, frequency, level = spectrum_lines(3.5 + tone(4.0, 31, 0.2, points=256))
+    assert frequency[31 - 1] == pytest.approx(121.09375, abs=1e-9)
+    assert level.argmax() == 31 - 1
+
+
+@pytest.mark.parametrize("points", [100, 127, 129])
+def test_plot_wrong_point_count(tmp_path, points):
+    record = write_record(tmp_path / "codes.txt", ideal_codes(points=points, cycles=11))
+    result = plot(str(record), str(tmp_path / "spectrum.png"), "--cycles", "11")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert not (tmp_path / "spectrum.png").exists()
+
+
+def test_plot_points_option(tmp_path):
+    record = write_record(tmp_path / "codes.txt", ideal_codes(points=256, cycles=31))
+    image = tmp_path / "spectrum.png"
+    result = plot(str(record), str(image), "--cycles", "31", "--points", "256")
+    assert result.returncode == 0, result.stderr
+    assert image.read_bytes().startswith(b"\x89PNG\r\n\x1a\n")
+
+
+def test_unknown_top_bit_is_not_a_lower_code(tmp_path):
+    # Summed as levels, a half-level bit 2 with the others low would read as code 2
+    record = tmp_path / "codes.txt"
+    record.write_text("1e-9 0 0 0.5\n")
+    with pytest.raises(RecordError, match="bit 2"):
+        read_codes(record)
