@@ -29,16 +29,39 @@ Xclock vddclock 0 clk clk_th clk_latch clkb_latch clk_logic clock_driver
 XCwth clk_th 0 cparasitic c=20f
 XCwl clk_latch 0 cparasitic c=60f  ; latch clock spine along seven slices
 XCwlb clkb_latch 0 cparasitic c=60f
-XCwg clk_logic 0 cparasitic c=50f  ; clock root of the logic
+XCwg clk_logic 0 cparasitic c=98f  ; wire and flip-flop clock pins, as in adc_core
 
 * INPUT
-* Hold n starts about 0.17 ns after the clock falls at n - 1 ns. Sample 3 lands
-* just past a peak of the held signal and the phase walks back 1.4 degrees a
-* sample, so the largest steps between samples come first. Full 70-hold runs,
-* peak to zero crossing, found the worst hold among these 16 at tt and
-* ss_cold. At ff_hot the error peaks half-way and was 6% above these.
-vsinep sinep 0 sin(0.2 0.15 496.09375meg 0 0 63.9)
-vsinen sinen 0 sin(0.2 -0.15 496.09375meg 0 0 63.9)
+* The held phase walks back 1.406 degrees a sample, so a peak to a zero crossing
+* takes 68 samples. Seven segments of two cycles cover the walk instead: each
+* segment advances the sine's phase so that its second hold lands on step 0,
+* 11, 23, 34, 45, 57 or 68 of the walk, and its first hold rebuilds the history
+* of the previous sample. The sine changes segment 0.85 ns after every second
+* falling clock edge, after that segment's decision, through a 30 ps cross-fade.
+.param radians = {3.14159265358979 / 180}
+.param phase0 = 0.00000
+.param phase1 = 167.34375
+.param phase2 = 153.28125
+.param phase3 = 320.62500
+.param phase4 = 127.96875
+.param phase5 = 113.90625
+.param phase6 = 281.25000
+vwindow0 window0 0 pwl(0 1 2.85n 1 2.88n 0)
+vwindow1 window1 0 pwl(0 0 2.85n 0 2.88n 1 4.85n 1 4.88n 0)
+vwindow2 window2 0 pwl(0 0 4.85n 0 4.88n 1 6.85n 1 6.88n 0)
+vwindow3 window3 0 pwl(0 0 6.85n 0 6.88n 1 8.85n 1 8.88n 0)
+vwindow4 window4 0 pwl(0 0 8.85n 0 8.88n 1 10.85n 1 10.88n 0)
+vwindow5 window5 0 pwl(0 0 10.85n 0 10.88n 1 12.85n 1 12.88n 0)
+vwindow6 window6 0 pwl(0 0 12.85n 0 12.88n 1)
+bsinep sinep 0 v=0.2 + 0.15 * (
++ v(window0) * sin(2 * 3.14159265358979 * 496.09375e6 * time + (63.9 + phase0) * radians) +
++ v(window1) * sin(2 * 3.14159265358979 * 496.09375e6 * time + (63.9 + phase1) * radians) +
++ v(window2) * sin(2 * 3.14159265358979 * 496.09375e6 * time + (63.9 + phase2) * radians) +
++ v(window3) * sin(2 * 3.14159265358979 * 496.09375e6 * time + (63.9 + phase3) * radians) +
++ v(window4) * sin(2 * 3.14159265358979 * 496.09375e6 * time + (63.9 + phase4) * radians) +
++ v(window5) * sin(2 * 3.14159265358979 * 496.09375e6 * time + (63.9 + phase5) * radians) +
++ v(window6) * sin(2 * 3.14159265358979 * 496.09375e6 * time + (63.9 + phase6) * radians))
+bsinen sinen 0 v=0.4 - v(sinep)
 rsinep sinep vinp 50
 rsinen sinen vinn 50
 
@@ -86,16 +109,20 @@ meas ac track_bw when gain=gain_3db fall=1
 let track_bw_ghz = track_bw / 1e9
 echo "track_bw_ghz = $&track_bw_ghz"
 
-tran 2p 17n
+tran 5p 15.2n
 let vout = v(outp) - v(outn)
 
 * HOLD ERROR
 * Each hold runs from the falling edge of clk_th to the rising edge of
-* clk_latch, where the master latch decides.
+* clk_latch, where the master latch decides. Hold 2j + 3 of segment j is read.
+* worst_phase_deg is the phase of the worst held sample, 90 at a peak and 0 at a
+* zero crossing.
 let worst = 0
-let worst_hold = 0
-let hold = 3
-while hold <= 16
+let worst_step = 0
+compose steps values 0 11 23 34 45 57 68
+let segment = 0
+while segment < 7
+  let hold = 2 * segment + 3
   meas tran hold_start when v(clk_th)=$&half fall=$&hold
   let early = hold_start + 250p
   meas tran hold_end when v(clk_latch)=$&half rise=1 td=$&hold_start
@@ -104,13 +131,14 @@ while hold <= 16
   let difference = abs(vout_early - vout_end)
   if difference > worst
     let worst = difference
-    let worst_hold = hold
+    let worst_step = steps[segment]
   end
-  let hold = hold + 1
+  let segment = segment + 1
 end
 let error_mv = worst * 1000
+let worst_phase_deg = 95.0 - 1.40625 * worst_step
 echo "error_mv = $&error_mv"
-echo "worst_hold = $&worst_hold"
+echo "worst_phase_deg = $&worst_phase_deg"
 
 * CLOCK TIMING
 meas tran latch_rise when v(clk_latch)=$&half rise=1 td=10n
