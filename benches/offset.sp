@@ -16,30 +16,49 @@ Rp inp_s inp 50
 Rn inn_s inn 50
 Vclk clk_s 0 pulse(0 {vdd} 0.475n 50p 50p 0.45n 1n)
 Rclk clk_s clk 50
-Xclock vdd 0 clk clk_th ck ckb clk_logic clock_driver
-XCwl ck 0 cparasitic c=60f
-XCwlb ckb 0 cparasitic c=60f
 Vcal cal 0 0
 Vz z 0 0
 
+* CLOCKS
+* the spine and the clock pins of the other six slices, 42 fF a phase each, and the logic's clock load
+Xclock vdd 0 clk clk_th ck ckb clk_logic clock_driver
+XCwl ck 0 cparasitic c=60f
+XCwlb ckb 0 cparasitic c=60f
+XCsl ck 0 cparasitic c=252f
+XCslb ckb 0 cparasitic c=252f
+XCwth clk_th 0 cparasitic c=20f
+XCwg clk_logic 0 cparasitic c=50f
+XCfg clk_logic 0 cparasitic c=48f
+
 * SLICE
-* the binary search keeps the input between 125 and 325 mV and reads the third decision, 300 ps into the slave's latched phase
 X7 vdd 0 inp inn t7 t1 ck ckb cal vbp vbtrim z z z z z out comparator
-XCo out 0 cparasitic c=10f
+XCo out 0 cparasitic c=21.7f
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
+save v(out) v(clk_logic) v(vdd)
+let when = 0
+let decided = 0
 let low = 0.125
 let high = 0.325
+
+* SEARCH
+* the input keeps between 125 and 325 mV, and the decision is the second one,
+* as the logic takes it at the third rising edge of clk_logic
 let step = 0
 while step lt 9
   let mid = (low + high)/2
   alterparam vtest = $&mid
   reset
-  tran 5p 3.4n 0 5p
-  meas tran decision find v(out) at=3.3n
-  if decision gt 0.6
+  tran 10p 3.1n 0 10p
+  meas tran vsupply find v(vdd) at=0.1n
+  let vh = vsupply/2
+  meas tran sample when v(clk_logic)=$&vh rise=3
+  let when = sample
+  meas tran decision find v(out) at=$&when
+  let decided = decision
+  if decided gt vh
     let high = mid
   else
     let low = mid
@@ -48,11 +67,18 @@ while step lt 9
   let step = step + 1
 end
 let threshold = (low + high)/2
+
+* FIGURES
+* A slice that never flips ends its search at a window edge. A threshold within two
+* steps of either edge is no threshold, so then no offset is printed and the run fails.
 op
 let taps = v(t7) - v(t1)
 let threshold_mv = 1000*threshold
 let offset_mv = 1000*(threshold - taps)
+let edge = min(threshold - 0.125, 0.325 - threshold)
 echo "threshold_mv = $&threshold_mv"
-echo "offset_mv = $&offset_mv"
+if edge gt 2*(high - low)
+  echo "offset_mv = $&offset_mv"
+end
 .endc
 .end

@@ -5,8 +5,11 @@
 Xclock vdd vss clk clk_th clk_latch clkb_latch clk_logic clock_driver
 XCwl clk_latch vss cparasitic c=60f  ; latch clock spine along seven slices
 XCwlb clkb_latch vss cparasitic c=60f
+XCwg clk_logic vss cparasitic c=50f  ; wire to the logic
+XCfg clk_logic vss cparasitic c=48f  ; clock pins of 16 sg13g2_dfrbp_1, 3 fF each from the kit's typical Liberty
 
 * SAMPLING
+XCwth clk_th vss cparasitic c=20f  ; sampling clock to the switches
 Xth vdd vss vinp vinn clk_th hp hn track_hold
 Xbuf vdd vss hp hn vbp outp outn buffer
 XCwp outp vss cparasitic c=100f  ; buffer output to the far slice
@@ -33,4 +36,11 @@ Xcmp4 vdd vss outp outn t4 t4 clk_latch clkb_latch cal_en vbp vbtrim trim15 trim
 Xcmp5 vdd vss outp outn t5 t3 clk_latch clkb_latch cal_en vbp vbtrim trim20 trim21 trim22 trim23 trim24 therm5 comparator
 Xcmp6 vdd vss outp outn t6 t2 clk_latch clkb_latch cal_en vbp vbtrim trim25 trim26 trim27 trim28 trim29 therm6 comparator
 Xcmp7 vdd vss outp outn t7 t1 clk_latch clkb_latch cal_en vbp vbtrim trim30 trim31 trim32 trim33 trim34 therm7 comparator
+XCth1 therm1 vss cparasitic c=21.7f  ; 20 fF of wire and the D pin of a flip-flop
+XCth2 therm2 vss cparasitic c=21.7f
+XCth3 therm3 vss cparasitic c=21.7f
+XCth4 therm4 vss cparasitic c=21.7f
+XCth5 therm5 vss cparasitic c=21.7f
+XCth6 therm6 vss cparasitic c=21.7f
+XCth7 therm7 vss cparasitic c=21.7f
 .ends adc_core

@@ -25,15 +25,21 @@ XRdrop nd x vss rppd w=1u l=45.6u  ; 12 kohm drops 0.6 V, so Mref's Vsd is near 
 XRref x vss vss rppd w=1u l=15.2u  ; 4 kohm, 50 uA
 
 * TRIM REFERENCE
-* a replica preamplifier pair sees half a ladder segment; its output difference, mirrored 1:4, is the trim unit
-XRd1 t4 half vss rppd w=0.5u l=38u  ; 20 kohm across a 250 ohm segment moves the taps by 0.003 LSB
-XRd2 half t5 vss rppd w=0.5u l=38u
-XMrt rtail vbp vdd vdd sg13_lv_pmos w=32u l=0.3u ng=16  ; same tail as a preamplifier pair
-XMr1 r1 half rtail rtail sg13_lv_pmos w=20u l=0.2u ng=4  ; same device as a preamplifier input
-XMr2 rd t4 rtail rtail sg13_lv_pmos w=20u l=0.2u ng=4
-XMn1 r1 r1 vss vss sg13_lv_nmos w=12u l=1u
-XMn1c rd r1 vss vss sg13_lv_nmos w=12u l=1u
-XMnd rd rd vss vss sg13_lv_nmos w=2u l=1u  ; sized near the current density of Mn1, so rd sits at r1 and the subtraction is exact
-XMnc vbtrim rd vss vss sg13_lv_nmos w=2u l=1u
-XMpd vbtrim vbtrim vdd vdd sg13_lv_pmos w=4u l=1u ng=4  ; four trim units
+* A replica of four preamplifier pairs in parallel sees one whole ladder segment, t5 against t4.
+* Its output difference, scaled by Mnc to Mnd and shared by the ten-unit diode, is the trim unit.
+* The step is two units over the preamplifier's gm, so a fixed share of the segment at every corner.
+XMrt rtail vbp vdd vdd sg13_lv_pmos w=128u l=0.3u ng=64  ; four preamplifier tails, 800 uA
+XMr1a r1 t5 rtail rtail sg13_lv_pmos w=20u l=0.2u ng=4  ; same device as a preamplifier input, four instances a side
+XMr1b r1 t5 rtail rtail sg13_lv_pmos w=20u l=0.2u ng=4
+XMr1c r1 t5 rtail rtail sg13_lv_pmos w=20u l=0.2u ng=4
+XMr1d r1 t5 rtail rtail sg13_lv_pmos w=20u l=0.2u ng=4
+XMr2a rd t4 rtail rtail sg13_lv_pmos w=20u l=0.2u ng=4
+XMr2b rd t4 rtail rtail sg13_lv_pmos w=20u l=0.2u ng=4
+XMr2c rd t4 rtail rtail sg13_lv_pmos w=20u l=0.2u ng=4
+XMr2d rd t4 rtail rtail sg13_lv_pmos w=20u l=0.2u ng=4
+XMn1 r1 r1 vss vss sg13_lv_nmos w=48u l=1u ng=8
+XMn1c rd r1 vss vss sg13_lv_nmos w=48u l=1u ng=8
+XMnd rd rd vss vss sg13_lv_nmos w=24u l=1u ng=4  ; near the current density of Mn1, so rd sits at r1 and the subtraction is exact
+XMnc vbtrim rd vss vss sg13_lv_nmos w=3.5u l=1u
+XMpd vbtrim vbtrim vdd vdd sg13_lv_pmos w=20u l=2u ng=10  ; ten trim units
 .ends bias

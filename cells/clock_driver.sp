@@ -25,22 +25,25 @@ XMtpb clk_th ckd tp vdd sg13_lv_pmos w=8u l=0.13u ng=4
 * LATCH PHASES
 * An inverter against a transmission gate gives both phases the same delay,
 * and the small cross-coupled pair pulls their crossings together.
-XMan la ck vss vss sg13_lv_nmos w=4u l=0.13u ng=2  ; fanout 3 into the final drivers
-XMap la ck vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-XMgn ck vdd lb vss sg13_lv_nmos w=4u l=0.13u ng=2  ; sized with Man so both phases match within 7 ps
-XMgp ck vss lb vdd sg13_lv_pmos w=8u l=0.13u ng=4
+XMan la ck vss vss sg13_lv_nmos w=6u l=0.13u ng=2  ; fanout 3 into the final drivers
+XMap la ck vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+XMgn ck vdd lb vss sg13_lv_nmos w=6u l=0.13u ng=2  ; sized with Man so both phases match within 15 ps
+XMgp ck vss lb vdd sg13_lv_pmos w=12u l=0.13u ng=4
 XMxan la lb vss vss sg13_lv_nmos w=0.5u l=0.13u  ; weak, aligns without fighting the drivers
 XMxap la lb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMxbn lb la vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMxbp lb la vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMlan clk_latch la vss vss sg13_lv_nmos w=10u l=0.13u ng=4  ; 168 um of switch gates in seven slices plus 60 fF of spine
-XMlap clk_latch la vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
-XMlbn clkb_latch lb vss vss sg13_lv_nmos w=10u l=0.13u ng=4
-XMlbp clkb_latch lb vdd vdd sg13_lv_pmos w=20u l=0.13u ng=8
+XMlan clk_latch la vss vss sg13_lv_nmos w=14u l=0.13u ng=8  ; seven slices of 42 fF each plus 60 fF of spine
+XMlap clk_latch la vdd vdd sg13_lv_pmos w=28u l=0.13u ng=16
+XMlbn clkb_latch lb vss vss sg13_lv_nmos w=40u l=0.13u ng=8  ; falls ahead of clk_latch rising, so both master switches conduct at the crossing
+XMlbp clkb_latch lb vdd vdd sg13_lv_pmos w=28u l=0.13u ng=16
 
 * LOGIC CLOCK
-XMg1n g1 ckn vss vss sg13_lv_nmos w=1u l=0.13u  ; small tap on ckn
-XMg1p g1 ckn vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMg2n clk_logic g1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2  ; the logic's clock root and its wire, about 50 fF
-XMg2p clk_logic g1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+* The logic samples therm as the master starts on the next sample, late in the slave's held
+* window, so a slow decision has most of a cycle to arrive. clk_logic rises about 150 ps after
+* clk_latch at tt and before the slave opens again.
+XMg1n g1 clk_latch vss vss sg13_lv_nmos w=1u l=0.13u
+XMg1p g1 clk_latch vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMg2n clk_logic g1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2  ; wire and the clock pins of 16 flip-flops, about 100 fF
+XMg2p clk_logic g1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 .ends clock_driver

@@ -11,24 +11,56 @@ XMi3n b3 trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMi4p b4 trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XMi4n b4 trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* WEIGHTED SOURCES
-* one unit is a quarter of the trim reference diode, so a code moves the threshold a quarter of half a segment, 3.9 mV at tt
-XMs0 s0 vbtrim vdd vdd sg13_lv_pmos w=1u l=1u ng=1  ; long, so weights match and steering barely moves the current
-XMs1 s1 vbtrim vdd vdd sg13_lv_pmos w=2u l=1u ng=2
-XMs2 s2 vbtrim vdd vdd sg13_lv_pmos w=4u l=1u ng=4
-XMs3 s3 vbtrim vdd vdd sg13_lv_pmos w=8u l=1u ng=8
-XMs4 s4 vbtrim vdd vdd sg13_lv_pmos w=16u l=1u ng=16
+* UNIT SOURCES
+* 32 equal units, each its own instance so that each takes its own mismatch draw, drawn as one
+* common-centroid array; bit k owns 2^k of them and Uh is the half-step unit
+XMuh sh vbtrim vdd vdd sg13_lv_pmos w=2u l=2u  ; 4 um2 and a third of a volt of overdrive keep a unit within 1 %
+XMu0_0 s0 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu1_0 s1 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu1_1 s1 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu2_0 s2 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu2_1 s2 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu2_2 s2 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu2_3 s2 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu3_0 s3 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu3_1 s3 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu3_2 s3 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu3_3 s3 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu3_4 s3 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu3_5 s3 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu3_6 s3 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu3_7 s3 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu4_0 s4 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu4_1 s4 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu4_2 s4 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu4_3 s4 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu4_4 s4 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu4_5 s4 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu4_6 s4 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu4_7 s4 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu4_8 s4 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu4_9 s4 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu4_10 s4 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu4_11 s4 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu4_12 s4 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu4_13 s4 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu4_14 s4 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
+XMu4_15 s4 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
 
 * STEERING
-* bits 0 to 3 push into the down load and raise the threshold, the sign bit weighs -16 and pushes into up
-XMu0 down b0 s0 vdd sg13_lv_pmos w=0.5u l=0.13u
-XMd0 vss trim0 s0 vdd sg13_lv_pmos w=0.5u l=0.13u
-XMu1 down b1 s1 vdd sg13_lv_pmos w=0.5u l=0.13u
-XMd1 vss trim1 s1 vdd sg13_lv_pmos w=0.5u l=0.13u
-XMu2 down b2 s2 vdd sg13_lv_pmos w=0.5u l=0.13u
-XMd2 vss trim2 s2 vdd sg13_lv_pmos w=0.5u l=0.13u
-XMu3 down b3 s3 vdd sg13_lv_pmos w=1u l=0.13u  ; wider switches for the larger weights keep their sources above 0.7 V
-XMd3 vss trim3 s3 vdd sg13_lv_pmos w=1u l=0.13u
-XMu4 up b4 s4 vdd sg13_lv_pmos w=2u l=0.13u
-XMd4 vss trim4 s4 vdd sg13_lv_pmos w=2u l=0.13u
+* Every unit always flows into one of the two loads, so their common mode does not move with
+* the code. Bits 0 to 3 send their units to down when set and the sign bit sends its 16 to up
+* when set, so the net current into down is (2c + 1) units, c from -16 to 15. Uh always flows
+* into up and brings code 0 to zero net current; each code moves the threshold by two units.
+XMhu up vss sh vdd sg13_lv_pmos w=0.5u l=0.13u  ; always on, the same drop as the bit switches
+XMd0 down b0 s0 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMp0 up trim0 s0 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMd1 down b1 s1 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMp1 up trim1 s1 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMd2 down b2 s2 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMp2 up trim2 s2 vdd sg13_lv_pmos w=0.5u l=0.13u
+XMd3 down b3 s3 vdd sg13_lv_pmos w=1u l=0.13u
+XMp3 up trim3 s3 vdd sg13_lv_pmos w=1u l=0.13u
+XMd4 down trim4 s4 vdd sg13_lv_pmos w=2u l=0.13u
+XMp4 up b4 s4 vdd sg13_lv_pmos w=2u l=0.13u
 .ends trim_dac
