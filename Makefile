@@ -30,5 +30,28 @@ test: setup rtl
 sine: setup rtl
 	tclsh scripts/sine.tcl
 
+# LAYOUT
+KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+.PHONY: layout layout-picture
+
+layout: build/layout/comparator.gds
+
+build/layout/comparator.gds: layout/comparator.py
+	$(KLAYOUT_RUN) -r layout/comparator.py
+
+layout-picture: doc/layout_comparator.png
+
+doc/layout_comparator.png: build/layout/comparator.gds layout/picture.py
+	$(KLAYOUT_RUN) -r layout/picture.py
+
+# CROSSINGS
+# Outside CI: each block's shortest bench at the crossing corners, two runs at a time.
+CROSSING_BENCHES ?= stability startup settle hold shift trim calmux codes
+CROSSING_JOBS    ?= 2
+.PHONY: crossings
+
+crossings: rtl
+	tclsh scripts/crossings.tcl --benches "$(CROSSING_BENCHES)" --jobs $(CROSSING_JOBS)
+
 clean:
 	rm -rf build

@@ -38,16 +38,17 @@ Xlogic clk_logic rst_n therm1 therm2 therm3 therm4 therm5 therm6 therm7
 set num_threads=1
 option method=gear reltol=1e-4
 save v(code0) v(code1) v(code2) v(vdd)
-tran 2p 31n 0 10p
+tran 2p 33n 0 10p
 meas tran vsupply find v(vdd) at=1n
 
 * CHECK
-* conversion k is sampled on the clock's falling edge at k+1 ns and its code is read three rising edges later
+* conversion k is sampled on the clock's falling edge at k+1 ns; clk_logic captures its therm at
+* about k+2.85 ns and its code appears two edges later, so it is read at k+5.4 ns
 compose expected values 0 0 0 7 7 7 1 1 1 6 6 6 2 2 2 5 5 5 3 3 3 4 4 4
 let errors = 0
 let n = 0
 while n lt 24
-  let tread = (n + 4 + 3.5)*1e-9
+  let tread = (n + 4 + 5.4)*1e-9
   meas tran b0 find v(code0) at=$&tread
   meas tran b1 find v(code1) at=$&tread
   meas tran b2 find v(code2) at=$&tread

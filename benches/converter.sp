@@ -38,7 +38,7 @@ Xlogic clk_logic rst_n therm1 therm2 therm3 therm4 therm5 therm6 therm7
 set num_threads=1
 option method=gear reltol=1e-4
 save v(code0) v(code1) v(code2) v(vdd) i(vdd) i(vrt) i(vrb)
-tran 2p 135n 0 10p
+tran 2p 137n 0 10p
 meas tran vsupply find v(vdd) at=1n
 
 * POWER OVER THE RECORD
@@ -49,12 +49,13 @@ let power_mw = -1000*(vsupply*idd + 0.35*irt + 0.05*irb)
 echo "power_mw = $&power_mw"
 
 * RECORD
-* conversion k is sampled on the clock's falling edge at k+1 ns and its code is read three rising edges later
-let latency = 3
+* conversion k is sampled on the clock's falling edge at k+1 ns; clk_logic captures its therm at
+* about k+2.85 ns and its code appears two edges later, so it is read at k+5.4 ns
+let latency = 4
 let k = 4
 while k lt 132
   let tsample = (k + 1)*1e-9
-  let tread = (k + latency + 0.5)*1e-9
+  let tread = (k + latency + 1.4)*1e-9
   meas tran b0 find v(code0) at=$&tread
   meas tran b1 find v(code1) at=$&tread
   meas tran b2 find v(code2) at=$&tread

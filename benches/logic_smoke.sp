@@ -87,14 +87,14 @@ while cycles lt 4
   let cycles = cycles + 1
 end
 
-* Zero until the first pattern after reset lands, then one cycle behind therm.
+* Zero until the first pattern after reset lands, then two cycles behind therm.
 let passes = 0
 let checks = 0
 let m = 0
-while m lt length(counts) + 1
+while m lt length(counts) + 2
   let expected = 0
-  if m - 1 ge first
-    let expected = counts[m - 1]
+  if m - 2 ge first
+    let expected = counts[m - 2]
   end
   let index = floor((m + 0.7) * 100 + 0.5)
   let passes = passes + (code[index] eq expected)

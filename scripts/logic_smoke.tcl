@@ -38,7 +38,7 @@ foreach name $wanted {
 }
 dict with figures {
     puts "logic smoke: $smoke_checks checks, $smoke_errors errors, $smoke_stuck_outputs stuck outputs, latency $smoke_latency_cycles"
-    if {$smoke_checks < 1 || $smoke_errors != 0 || $smoke_stuck_outputs != 0 || $smoke_latency_cycles != 1} {
+    if {$smoke_checks < 1 || $smoke_errors != 0 || $smoke_stuck_outputs != 0 || $smoke_latency_cycles != 2} {
         exit 1
     }
 }
