@@ -1,9 +1,12 @@
 Design notes
 ============
 
-Each note is a failure we met while sizing the first cut, with its cause and the fix taken.
-Figures name the bench and corner that produced them. Runs marked "scratch" were made with
-``signoff sim`` on a working copy during the design and are not repeated in CI.
+Each note is a failure we met while sizing the converter, with its cause and the fix taken.
+Figures name the bench and corner that produced them. Runs marked "scratch" were made on a
+working copy during the design and are not repeated in CI. "Design runs" are ``signoff sim``
+runs of the project's own benches on the schematic during the second pass (2026-12-21),
+before the slice was put back as drawn; CI repeats those benches on the extracted slice.
+Notes marked "open" describe a target that is still missed.
 
 Bias
 ----
@@ -73,7 +76,88 @@ Slow regeneration and the logic sampling point
    back through the master input pair's Cgd. A small input is therefore often still small
    when the clock falls. The slave then latches it and regenerates during the low phase, so
    the slice output is valid about 200 ps after the clock falls rather than at it. The codes
-   and converter benches show the whole converter working at tt with this timing.
+   and converter benches showed the whole converter working at tt with this timing, but with
+   no margin; the second pass below moved the logic's sampling edge.
+
+Hysteresis from the slave
+   A slice held its threshold 2 to 4 mV towards its last decision, because the slave's
+   latched swing reached mp and mn through its input devices when it opened, the master
+   kept a trace of the last decision, and the output stage's swing moved the tail bias that
+   the preamplifier shared. The slave now opens only on a local copy of the latch clock
+   delayed by about 100 ps (80 to 130 ps over corners), after the master has regenerated,
+   and its input pair reaches sp and sn through cascodes that are shut while it holds. Two
+   mirrored series equalisers short mp, mn and the master's cascode nodes at the start of
+   every track phase. A first version with one shared tail diode still moved the
+   preamplifier's common mode with the last decision, so the slave and output tails now
+   have their own diode (vbs). The hysteresis is 0.23, 1.22 and 0.19 mV at tt, ss_cold and
+   ff_hot (hysteresis bench, design runs) against a design target of 0.5 mV. At ss_cold the
+   slave opens after only about 1.5 latch time constants and its kick is less attenuated.
+   Three recorded attempts (all at tt): the delayed slave and master reset alone gave
+   4.3 mV, adding the separate slave bias and the slave cascodes gave 0.15 mV, and resizing
+   the master for headroom gave 0.70 mV; the final sizes give the figures above. The
+   hysteresis row holds 1.5 mV, the share of the calibration budget for decision noise.
+
+Preamplifier swing during regeneration
+   After the T/H returned to track, the preamplifier's swing reached mp and mn through the
+   master input pair's Cgd while the master regenerated, and small decisions were lost. The
+   input pair now reaches the latch through PMOS cascodes gated by clk_latch, which are off
+   while the master regenerates, so the swing stops at the cascode nodes (qp, qn).
+
+Decisions arriving after the logic sampled
+   The logic sampled therm 50 ps after clk fell, while small decisions were still
+   regenerating in the slave, and therm and clk_logic drove ideal loads. clk_logic is now
+   buffered from clk_latch and rises about 140 ps after it, late in the slave's held window,
+   clkb_latch falls ahead of clk_latch rising so the master starts sooner, and the output
+   inverters are stronger. therm carries 20 fF of wire and a flip-flop D pin, and clk_logic
+   50 fF of wire and 16 clock pins (pin values from the kit's typical library). The
+   regeneration bench finds every overdrive it tries, down to 0.055 mV, in time, with 413,
+   303 and 428 ps to spare at 1 mV at tt, ss_cold and ff_hot (design runs). The logic
+   captures therm in flip-flops before it counts, because an adder ahead of the first
+   flip-flop would take about 0.3 ns of that margin in the slow library.
+
+Latch tails in triode
+   Tails copied straight from vbp run at 6 uA/um and saturate only above about 0.22 V, and
+   the slices' kicks landed on the shared vbp. A local NMOS mirror in each slice now sets
+   every tail at about 1 uA/um and L = 0.5 um, which saturates them about 80 mV lower, and
+   vbp, the two tail diodes and the mirror node have local MIM capacitors.
+
+Master input pair in triode in hold (open)
+   The master's cascodes cost its input pair headroom, because the pair and its cascode
+   share about 0.6 V and the cascode gate cannot go below ground. The smallest saturation
+   margin in the slice is -10.6, -25.5 and -24.9 mV at tt, ss_cold and ff_hot (saturation
+   bench, design runs), on the master input pair in hold, against a 50 mV target. Three
+   recorded attempts: a 20 um input pair with 12 um cascodes gave -36 and -129 mV at
+   ss_cold and ff_hot, 24 um cascodes gave -31 and -71 mV, and cascodes at L = 0.2 um gave
+   -41 and -78 mV. Removing the cascodes gains 8 mV at ss_cold but raises the hysteresis at
+   tt to 3.2 mV, so they stay. The slice_saturation row stands in the pending list.
+
+Preamplifier gain
+   Loads to ground limit the gain to about gm/Id times half the load drop, 1.25 at tt. NMOS
+   sinks now take half of each pair's current from the loads, so 1.75 kohm loads sit at the
+   same 0.27 V common mode, and the gain is 1.65, 1.76 and 1.48 at tt, ss_cold and ff_hot
+   (scratch AC runs at comparator 7's taps).
+
+Offset by stage at ff_hot
+   The offset sigma over 40 samples is 6.17, 4.76 and 8.47 mV at tt, ss_cold and ff_hot on
+   the schematic (offset bench, design runs), with means of -0.49, -0.52 and -0.59 mV. At
+   ff_hot, switching the kit's mismatch off outside one group at a time gave 3.6 mV for the
+   preamplifier, 11.8 mV for the master and 0.7 mV for everything else (12 draws each,
+   scratch, so a wide estimate). The master's cross-coupled pair at L = 0.13 um dominates,
+   where the kit's length mismatch is largest.
+
+Trim step spread and carries under mismatch
+   The replica pair on half a segment had an offset of its own, which gave a 10 % step error
+   from die to die, and each binary weight was one device, so its mismatch was one draw.
+   Four replica pairs in parallel now see a whole segment (t5 against t4), and the trim DAC
+   has 32 equal 2 x 2 um units, each its own instance. Over 14 to 16 draws the smallest
+   reach is 54.1, 49.6 and 59.4 mV and the largest carry step 4.27, 4.01 and 4.60 mV at tt,
+   ss_cold and ff_hot (trim_mismatch bench, design runs).
+
+Trim common mode moved with the code
+   Units that were off went to vss, so the current into the loads changed with the code (at
+   code -1, 31 units raised po and pn by about 80 mV). Every unit is now steered between the
+   two loads, and a half-step unit always flows into up, so the common mode stays put, the net
+   current is 2c units, and code 0 puts 16 units into each load and none net.
 
 Clock driver
 ------------
@@ -109,26 +193,91 @@ Kickback from the slices
    at tt and 2.7 mV at ss_cold. An RC filter on the buffer's tail gate did not change it and
    doubled the ripple on vbp, so it was taken out. The error is well inside 7.5 mV.
 
-Held common mode sits low (open)
-   Charge injection and clock feedthrough pull the held nodes down by 57, 40 and 70 mV at
-   tt, ss_cold and ff_hot (settle bench, scratch). At ff_hot the pair device whose gate is at
-   the bottom of the swing then leaves saturation. Tying the pair's bulk to vdd cost 7 % of
-   gain and headroom at ss_cold without helping, so it was reverted. This is not fixed.
+Held common mode stepped down at the sampling edge
+   Charge injection and clock feedthrough pulled the held nodes down by 64 to 92 mV, because
+   the cross-coupled dummies never switch and only cancel input feedthrough in hold. At
+   ff_hot the pair device with its gate at the bottom of the swing then left saturation.
+   Shorted dummy switches on each held node, at 0.42 of the switch's width and driven from a
+   local inverter on clk_th, now take the charge back. The inverter sits in the T/H so that
+   the dummies always turn on after the switch has opened. Half-size dummies over-cancelled,
+   because the input side takes more than half of the switch's charge. The step is now
+   +1.5, +6.3 and -1.6 mV at tt, ss_cold and ff_hot (hold bench, design runs), and within
+   7 mV at every crossing.
 
-Buffer gain spread (open)
-   The buffer's gain at the outer thresholds is 0.96, 1.00 and 0.91 at tt, ss_cold and
-   ff_hot, so the input-referred full scale, T/H included, is +2.9 %, -1.0 % and +10.6 %
-   against the plan's -1 % to +4 %. About half the degeneration is 1/gm, which does not
-   track rppd, and the low held common mode compresses the gain at ff_hot. A 260 um pair left
-   the spread near 9 %. The converter bench still meets its rows at ff_hot (19.82 dB in
-   the sign-off run of 2026-12-20), but the model rows near Nyquist will see this, and the model must take the
-   buffer's transfer at each corner.
+Buffer pair in triode at full scale
+   With its gate at 0.05 V and its drain at 0.35 V, the pair device at ff_hot was 13 mV into
+   triode even in track. The pair now shares one n-well tied to vdd, whose reverse body bias
+   raises abs(Vtp) by about 87 mV at ff_hot, and the pair is narrower (170 um).
+
+Buffer tail near triode at the slow corners
+   Driven from vbp, the tail ran at 6.6 uA/um with a 0.19 V saturation voltage and kept only
+   40 mV in track at ss_cold (11 mV with slow MOS and fast passives, and 30 mV less again
+   with the pair's well at vdd). The tail now runs at 1 uA/um and L = 0.5 um from a local
+   mirror (a copy of vbp turned round in a long NMOS mirror into a wide PMOS diode). A first
+   mirror at L = 1 um spread the tail current by 12 % over corners from Vds mismatch; L = 4 um
+   and a drain resistor on the reference copy fixed it. The smallest margin is now 163, 96
+   and 62 mV at tt, ss_cold and ff_hot (hold bench, design runs).
+
+Settling after the degeneration change
+   Rs went down to 51 ohm, which moved the Rs Cs zero off the output pole, and the settling
+   error rose to 4.7 mV at ss_cold. Cs went up from 490 fF to 1 pF, which brought it to
+   2.0 mV.
+
+Full-scale spread over corners (open)
+   The input-referred full scale of T/H and buffer is -0.93, +1.29 and +4.85 % at ss_cold,
+   tt and ff_hot (hold bench, design runs), and -2.3 to +6.1 % at the crossings, against the
+   plan's -1 % to +4 %. The gain is RL/(Rs (1 + eta) + 1/gm). Id RL is pinned by the 0.2 V
+   output common mode, so the gain spreads with Id/gm, which moves by at least n kT/q (about
+   12 mV) from -20 to 85 C, about 6 % of gain against a 5 % window. Three attempts are
+   recorded: injection dummies alone gave +7.2, +3.6 and +12.4 % (scratch, lumped load); a
+   300 and 400 um pair with the well at vdd gave a 1.083 to 1.085 gain ratio between ss_cold
+   and ff_hot with only 12 to 26 mV of tail margin at slow MOS with fast passives (scratch DC
+   sweeps, rejected); the final design gives the figures above. Changing the share of
+   contact resistance in Rs moved ff_hot by 0.1 % only. The full_scale row stands in the
+   pending list with its best figure.
 
 Buffer linearity (open)
-   Across the outer thresholds the buffer's INL is 2.5 to 2.7 mV (0.033 to 0.036 LSB),
-   against the plan's 0.02 LSB for the T/H and buffer together. With the output common mode
-   at 0.20 V and a 0.15 V swing, the current swing is fixed at 75 % of the bias, so only more
-   degeneration, at lower gain, would reduce it.
+   The buffer's INL at the thresholds is 0.047, 0.057 and 0.041 LSB at tt, ss_cold and
+   ff_hot (hold bench, design runs), against the plan's 0.02 LSB for T/H and buffer. Each
+   pair device swings by 75 % of its bias (0.15 V of swing on a 0.2 V common mode), and the
+   degeneration is capped by the same Id RL constraint. The model will take the measured
+   transfer (gain, cubic term) at each corner.
+
+A full settling walk is too long for CI
+   Walking every hold from a peak to a zero crossing costs 5 CPU-minutes a corner. The error
+   is a smooth function of phase, so the settle bench now runs seven two-cycle segments whose
+   phase is advanced by a short cross-fade, and lands its measured holds on steps 0, 11, 23,
+   34, 45, 57 and 68 of the walk. These matched scratch runs of all 64 holds within about
+   0.1 mV; the worst hold is 4 to 12 steps past the peak.
+
+Slice layout
+------------
+
+PCells came back empty
+   Without KLAYOUT_PATH pointing at the kit's KLayout folder the SG13_dev library does not
+   load, and the PCells are drawn empty with no error. The Makefile sets it for every
+   KLayout run.
+
+Short metal stubs
+   Short Metal2 to Metal4 stubs broke the minimum-area rules. Tracks, risers and capacitor
+   straps now have a minimum length.
+
+Shapes off the grid
+   Centring a row on half its width put shapes 2.5 nm off the grid. Every coordinate is now
+   snapped to 5 nm.
+
+MIM top plates lost
+   The 20 x 20 um cmim PCell draws its TopMetal1 0.55 um inside the MIM (a 5 x 5 um one
+   draws it 0.02 um outside), so the top-plate tab left a notch (TM1.b) and LVS lost the top
+   plates. The tab now overlaps the plate by 1.5 um.
+
+Vias too close on one track
+   Two pins of one net that landed close together on a track broke the via spacing. They now
+   share one pad and one via.
+
+Routing channels that blocked each other
+   Nets with pins on both sides of a channel could block each other's risers. The script now
+   orders them topologically.
 
 Benches
 -------

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the
-plan. Each finding below was fixed in the plan. The table gives the failing case, its
-severity, the fix, and the test or run in this project that covers it. A finding marked
-"not covered yet" has no run behind it in this project so far.
+plan, and the first circuit was reviewed again as netlists and waveforms once it converted
+at every corner. The tables give each failing case, its severity, the fix, and the test or
+run in this project that covers it. A finding marked "not covered yet" has no run behind it
+in this project so far.
 
 First review
 ------------
@@ -125,3 +126,125 @@ Second review
        the buffer's DC transfer at its corner, and the measured calibration-to-conversion
        threshold shift.
      - not covered yet: the model is not built. The rule stands in the pending list.
+
+Review of the first circuit
+---------------------------
+
+The first converter on transistors was read as netlists and as waveforms, with short runs on
+copies of the benches at the three corners, the trim bench under mismatch and the converter
+records measured again with an independent sine fit. Rows named below are in the project's
+configuration of the converter and run at every corner unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Comparator hysteresis: the slave's swing couples back into the master, so a slice's
+       threshold moves 2 to 4 mV towards its last decision and calibration votes are not
+       independent.
+     - serious
+     - Slave opened about 100 ps after the master on a local delay, slave cascodes shut
+       while it holds, master and cascode nodes equalised at the start of track, separate
+       tail bias for slave and output stage.
+     - hysteresis row (max 1.5 mV, the calibration budget's share for decision noise),
+       hysteresis bench on the extracted slice. The design target of 0.5 mV is missed at
+       ss_cold (1.22 mV on the schematic); see the design notes.
+   * - C2
+     - Slow regeneration: the smallest overdrive that reaches the logic in time is 5.6 to
+       6 mV, and a band of about 0.08 LSB around every threshold is decided late.
+     - serious
+     - clk_logic taken from clk_latch, late in the slave's held window; master isolated from
+       the preamplifier during regeneration; stronger output stage.
+     - regeneration row (max 1 mV), regeneration bench on the extracted slice, which also
+       prints the latch time constant and the setup and hold margins at the flip-flop.
+   * - C3
+     - Master, slave and output tails in triode at every corner; vbp ripples 7 to 12 mV.
+     - serious
+     - Local low-density tail bias in each slice, local MIM decoupling of vbp and the tail
+       diodes.
+     - slice_saturation row (min 50 mV), saturation bench. Not met: the master input pair is
+       25 mV into triode in hold at ss_cold and ff_hot; listed in signoff/pending with three
+       recorded attempts in the design notes. Crossing runs (doc/crossings.rst).
+   * - C4
+     - Held common mode steps -64 to -92 mV at the sampling edge, putting a buffer device in
+       triode at ff_hot.
+     - serious
+     - Shorted injection dummies at 0.42 of the switch on a local inverted clock; buffer
+       pair's well at vdd; low-density buffer tail.
+     - buffer_saturation row (min 50 mV), hold bench, which also prints the held
+       common-mode step. Crossing runs (doc/crossings.rst).
+   * - C5
+     - Full-scale gain in hold 0.94, 0.975 and 0.863, so the input-referred full scale is up
+       to 16 % high at ff_hot; buffer INL 0.045 to 0.05 LSB.
+     - serious
+     - C4 fixed first; degeneration and Cs resized. The buffer's DC transfer (gain, cubic
+       term, INL) is printed at every corner for the model.
+     - full_scale row (-1 % to +4 %), hold bench. Not met at ff_hot (+4.85 % on the
+       schematic) or at three crossings; the analysis and three attempts are in the design
+       notes and the row is in signoff/pending.
+   * - C6
+     - Preamplifier gain 1.14 to 1.42, offset sigma 11.24 mV at ff_hot before layout.
+     - serious
+     - NMOS sinks take half of the pair current, so larger loads give a gain of 1.5 to 1.75.
+     - offset_sigma row on the extracted slice (40 samples); the split by stage at ff_hot is
+       in the design notes.
+   * - C7
+     - Trim rows hold only without mismatch: reach 46.7 mV at ss_cold and a 5.35 mV carry
+       step at ff_hot under mismatch.
+     - serious
+     - Four replica pairs on a whole segment; 32 unit sources, each its own device, drawn
+       as one common-centroid array.
+     - trim_reach_mismatch and trim_carry_mismatch rows (14 samples a corner), trim_mismatch
+       bench; slice_trim_step in the slice's own configuration.
+   * - C8
+     - Trim DAC common mode moves with the code; off switches load the two sides unequally.
+     - moderate
+     - Every unit steered between the two loads, with a half-step unit, so the load
+       current is constant.
+     - trim_range and trim_step rows. The hysteresis and regeneration benches run at code 0
+       only: they are not covered at the trim extremes yet.
+   * - C9
+     - Bench checks that cannot fail: offset, start-up, codes and stability each passed a
+       broken circuit.
+     - serious
+     - Each bench refuses its own failure (a search within two steps of an edge, a bias away
+       from V(t4)/R_ref, a bit away from both rails, a loop of the wrong sign).
+     - Each failing case was tried once and is recorded in the design notes.
+   * - C10
+     - The settle bench's worst hold is the last one in its window.
+     - moderate
+     - The bench covers the whole walk from a peak to a zero crossing in seven phase-advanced
+       segments.
+     - settling row.
+   * - C11
+     - Missing loads on clk_th, clk_logic and therm; the offset bench's clock driver drives
+       one slice; no timing margin is printed.
+     - moderate
+     - Wire and flip-flop pin loads in adc_core; seven slices' clock load in the slice
+       benches; therm captured straight into flip-flops.
+     - regeneration row and its printed setup and hold margins.
+   * - C12
+     - No transistor figure for the shift between calibration (taps at the slice) and
+       conversion (through T/H and buffer).
+     - moderate
+     - The shift is measured per comparator at every corner, as a common-mode part and with
+       kickback at the decision.
+     - shift bench (printed figures, no row yet); the model that takes them is not built.
+   * - C13
+     - The spectrum plot has no known-answer test, plots a 100-line record, and ``make
+       sine`` drops its run's exit status.
+     - moderate
+     - Known-answer tests, a record-length check, and the exit status kept.
+     - pytest (``make test``).
+   * - C14
+     - Code outputs are unknown from time zero to the first clock edge under reset.
+     - moderate
+     - Not fixed yet.
+     - not covered yet: the reset test belongs with the calibration logic.
+
