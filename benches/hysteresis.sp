@@ -71,21 +71,21 @@ let width = vector(4)
 let side = 0
 while side lt 4
   let level = 0.245
-  let steps = 8
+  let steps = 9
   if side eq 1
     let level = 0.205
   end
   if side eq 2
     let level = 0.3
-    let steps = 6
+    let steps = 7
   end
   if side eq 3
     let level = -0.3
-    let steps = 6
+    let steps = 7
   end
   alterparam previous = $&level
-  let low = 0.219
-  let high = 0.231
+  let low = 0.213
+  let high = 0.237
   let step = 0
   while step lt steps
     let mid = (low + high)/2
@@ -134,7 +134,7 @@ let negative_mv = 1000*(threshold[1] - taps)
 let full_positive_mv = 1000*(threshold[2] - taps)
 let full_negative_mv = 1000*(threshold[3] - taps)
 let margin = vector(4)
-let margin = min(threshold - 0.219, 0.231 - threshold) - 2*width
+let margin = min(threshold - 0.213, 0.237 - threshold) - 2*width
 let clear = 0
 if min(margin[0], margin[1]) gt 0
   let clear = 1

@@ -36,18 +36,19 @@ XCo out 0 cparasitic c=21.7f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* reltol 1e-3 moves no threshold by more than the search's last step
+option method=gear reltol=1e-3
 save v(out) v(clk_logic) v(vdd)
 let when = 0
 let decided = 0
-let low = 0.125
-let high = 0.325
+let low = 0.161
+let high = 0.289
 
 * SEARCH
-* the input keeps between 125 and 325 mV, and the decision is the second one,
+* the input keeps within 64 mV of the 225 mV taps, and the decision is the second one,
 * as the logic takes it at the third rising edge of clk_logic
 let step = 0
-while step lt 9
+while step lt 8
   let mid = (low + high)/2
   alterparam vtest = $&mid
   reset
@@ -75,7 +76,7 @@ op
 let taps = v(t7) - v(t1)
 let threshold_mv = 1000*threshold
 let offset_mv = 1000*(threshold - taps)
-let edge = min(threshold - 0.125, 0.325 - threshold)
+let edge = min(threshold - 0.161, 0.289 - threshold)
 echo "threshold_mv = $&threshold_mv"
 if edge gt 2*(high - low)
   echo "offset_mv = $&offset_mv"

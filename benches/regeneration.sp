@@ -81,6 +81,7 @@ let at_1mv = vector(2)
 let at_10mv = vector(2)
 let tau = vector(2)
 let valid = vector(2)
+let tau_valid = vector(2)
 let side = 0
 while side lt 2
   let sign = 1 - 2*side
@@ -88,10 +89,10 @@ while side lt 2
   alterparam large = $&large
 
   * threshold of this sequence
-  let low = 0.221
-  let high = 0.229
+  let low = 0.213
+  let high = 0.237
   let step = 0
-  while step lt 9
+  while step lt 10
     let mid = (low + high)/2
     alterparam test = $&mid
     reset
@@ -109,12 +110,13 @@ while side lt 2
     let step = step + 1
   end
   let threshold = (low + high)/2
-  let inside = min(threshold - 0.221, 0.229 - threshold) - 2*(high - low)
+  let inside = min(threshold - 0.213, 0.237 - threshold) - 2*(high - low)
 
   * margin at fixed overdrives, then the smallest passing overdrive by bisection of its logarithm
   let lowest = -4.301
   let highest = -2.301
   let master = vector(2)
+  let timed = vector(2)*0
   let trial = 0
   while trial lt 7
     let exponent = -3
@@ -142,11 +144,19 @@ while side lt 2
       let crossed = edge_time
       let margin = when - crossed - setup
     end
+    * A wrong decision has no swing to time, and at 1 mV a slow master may leave the slave to
+    * finish the decision before it reaches 0.2 V; either way that trial leaves no time constant.
     if trial lt 2
-      let vm = sign*(v(x7.mp) - v(x7.mn))
-      meas tran swing when vm=0.2 rise=1 td=$&settled
-      let regenerated = swing
-      let master[trial] = regenerated
+      if sign*(decided - vh) gt 0
+        let vm = sign*(v(x7.mp) - v(x7.mn))
+        let swing = 0
+        meas tran swing when vm=0.2 rise=1 td=$&settled
+        let regenerated = swing
+        if regenerated gt 0
+          let master[trial] = regenerated
+          let timed[trial] = 1
+        end
+      end
     end
     if trial eq 0
       let at_1mv[side] = margin
@@ -170,6 +180,7 @@ while side lt 2
     let trial = trial + 1
   end
   let tau[side] = (master[0] - master[1])/ln(10)
+  let tau_valid[side] = min(timed[0], timed[1])
   let od_mv[side] = 1000*10^highest
   let valid[side] = 0
   if inside gt 0
@@ -190,7 +201,9 @@ let setup_ps = 1e12*setup
 echo "setup_ps = $&setup_ps"
 echo "margin_1mv_ps = $&margin_1mv_ps"
 echo "margin_10mv_ps = $&margin_10mv_ps"
-echo "latch_tau_ps = $&latch_tau_ps"
+if min(tau_valid[0], tau_valid[1]) gt 0
+  echo "latch_tau_ps = $&latch_tau_ps"
+end
 if min(valid[0], valid[1]) gt 0
   let overdrive_mv = max(od_mv[0], od_mv[1])
   echo "overdrive_mv = $&overdrive_mv"

@@ -39,9 +39,10 @@ XMlbn clkb_latch lb vss vss sg13_lv_nmos w=40u l=0.13u ng=8  ; falls ahead of cl
 XMlbp clkb_latch lb vdd vdd sg13_lv_pmos w=28u l=0.13u ng=16
 
 * LOGIC CLOCK
-* The logic samples therm as the master starts on the next sample, late in the slave's held
-* window, so a slow decision has most of a cycle to arrive. clk_logic rises about 150 ps after
-* clk_latch at tt and before the slave opens again.
+* The logic samples therm as the master starts on the next sample, so a slow decision has most
+* of a cycle to arrive. clk_logic rises 110 to 190 ps after clk_latch, just after the slave
+* reopens. The new decision reaches therm no sooner than about 430 ps after clk_latch, and that
+* slow slave path is the flip-flops' hold margin.
 XMg1n g1 clk_latch vss vss sg13_lv_nmos w=1u l=0.13u
 XMg1p g1 clk_latch vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMg2n clk_logic g1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2  ; wire and the clock pins of 16 flip-flops, about 100 fF

@@ -38,6 +38,7 @@ XMkp po nbn vss vss sg13_lv_nmos w=32u l=1.5u ng=8  ; 100 uA at 3 uA/um stays sa
 XMkn pn nbn vss vss sg13_lv_nmos w=32u l=1.5u ng=8
 XRpo po vss vss rppd w=1u l=6.46u  ; 1.75 kohm, 0.27 V common mode
 XRpn pn vss vss rppd w=1u l=6.46u
+XMpr po clk_latch pn vss sg13_lv_nmos w=2u l=0.13u  ; shorts the outputs while the master regenerates, so a full-scale sample leaves no memory
 Xtrim vdd vss vbtrim trim0 trim1 trim2 trim3 trim4 po pn trim_dac
 
 * MASTER LATCH
@@ -47,8 +48,8 @@ XMkm1 tmi clk_latch tm tm sg13_lv_pmos w=16u l=0.13u ng=4
 XMkm2 tmx clkb_latch tm tm sg13_lv_pmos w=16u l=0.13u ng=4
 XMm1 qn po tmi tmi sg13_lv_pmos w=10u l=0.2u ng=2  ; small, so the cascode nodes and po and pn stay light
 XMm2 qp pn tmi tmi sg13_lv_pmos w=10u l=0.2u ng=2
-XMm3 mn mp tmx tmx sg13_lv_pmos w=10u l=0.13u ng=2  ; 10 uA/um, the densest pair that stays saturated at ss_cold
-XMm4 mp mn tmx tmx sg13_lv_pmos w=10u l=0.13u ng=2
+XMm3 mn mp tmx tmx sg13_lv_pmos w=10u l=0.13u ng=4  ; 10 uA/um, the densest pair that stays saturated at ss_cold
+XMm4 mp mn tmx tmx sg13_lv_pmos w=10u l=0.13u ng=4  ; four fingers, drawn ABBA BAAB so that mp and mn see the tail alike
 XRmp mp vss vss rppd w=1u l=7.42u  ; 2 kohm, 0.2 V common mode, 0.4 V latched swing
 XRmn mn vss vss rppd w=1u l=7.42u
 
@@ -69,19 +70,21 @@ XMqc qp rs qb vss sg13_lv_nmos w=1u l=0.13u
 XMqd qb clkb_latch qn vss sg13_lv_nmos w=1u l=0.13u
 
 * LATCH TIMING
-* dly and dlyb follow clk_latch and clkb_latch by about 100 ps at tt (80 to 130 ps over the
-* corners). The slave opens only on them, after the master has regenerated, and closes at once
-* on clk_latch. rs follows dly, so the reset above lasts from clk_latch falling until dlyb rises.
-XMd1n d1 clk_latch vss vss sg13_lv_nmos w=0.3u l=0.2u
-XMd1p d1 clk_latch vdd vdd sg13_lv_pmos w=1.2u l=0.2u
-XMd2n dly d1 vss vss sg13_lv_nmos w=1u l=0.13u
-XMd2p dly d1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMe1n e1 clkb_latch vss vss sg13_lv_nmos w=0.3u l=0.2u
-XMe1p e1 clkb_latch vdd vdd sg13_lv_pmos w=1.2u l=0.2u
-XMe2n dlyb e1 vss vss sg13_lv_nmos w=1u l=0.13u
-XMe2p dlyb e1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMe3n rs dlyb vss vss sg13_lv_nmos w=1u l=0.13u
-XMe3p rs dlyb vdd vdd sg13_lv_pmos w=2u l=0.13u
+* dly and dlyb follow clk_latch and clkb_latch by about 105 ps at tt (80 to 170 ps over the
+* corners). The slave opens only on them and closes at once on clk_latch. A large input has
+* regenerated in the master by then; a small one has only started, and the slave completes it.
+* rs follows dly, so the reset above lasts from clk_latch falling until rs falls (about 220 ps
+* at tt, 175 to 300 ps over the corners).
+XMd1n d1 clk_latch vss vss sg13_lv_nmos w=0.8u l=0.2u  ; sized for the drawn d1, e1, dly, dlyb and rs, which carry 10 to 22 fF of wire each
+XMd1p d1 clk_latch vdd vdd sg13_lv_pmos w=3.2u l=0.2u
+XMd2n dly d1 vss vss sg13_lv_nmos w=2u l=0.13u
+XMd2p dly d1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMe1n e1 clkb_latch vss vss sg13_lv_nmos w=0.8u l=0.2u
+XMe1p e1 clkb_latch vdd vdd sg13_lv_pmos w=3.2u l=0.2u
+XMe2n dlyb e1 vss vss sg13_lv_nmos w=2u l=0.13u
+XMe2p dlyb e1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+XMe3n rs dlyb vss vss sg13_lv_nmos w=2u l=0.13u
+XMe3p rs dlyb vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * SLAVE LATCH
 * transparent while both clk_latch and dly are high, regenerates otherwise

@@ -50,8 +50,8 @@ XMu4_15 s4 vbtrim vdd vdd sg13_lv_pmos w=2u l=2u
 * STEERING
 * Every unit always flows into one of the two loads, so their common mode does not move with
 * the code. Bits 0 to 3 send their units to down when set and the sign bit sends its 16 to up
-* when set, so the net current into down is (2c + 1) units, c from -16 to 15. Uh always flows
-* into up and brings code 0 to zero net current; each code moves the threshold by two units.
+* when set. With Uh, which always flows into up, the net current into down is 2c units for c
+* from -16 to 15, so code 0 leaves no net current and each code moves the threshold by two units.
 XMhu up vss sh vdd sg13_lv_pmos w=0.5u l=0.13u  ; always on, the same drop as the bit switches
 XMd0 down b0 s0 vdd sg13_lv_pmos w=0.5u l=0.13u
 XMp0 up trim0 s0 vdd sg13_lv_pmos w=0.5u l=0.13u

@@ -84,8 +84,8 @@ Hysteresis from the slave
    latched swing reached mp and mn through its input devices when it opened, the master
    kept a trace of the last decision, and the output stage's swing moved the tail bias that
    the preamplifier shared. The slave now opens only on a local copy of the latch clock
-   delayed by about 100 ps (80 to 130 ps over corners), after the master has regenerated,
-   and its input pair reaches sp and sn through cascodes that are shut while it holds. Two
+   delayed by about 105 ps (80 to 140 ps over corners), when a large input has regenerated
+   in the master and a small one has only started, and its input pair reaches sp and sn through cascodes that are shut while it holds. Two
    mirrored series equalisers short mp, mn and the master's cascode nodes at the start of
    every track phase. A first version with one shared tail diode still moved the
    preamplifier's common mode with the last decision, so the slave and output tails now
@@ -106,8 +106,8 @@ Preamplifier swing during regeneration
 Decisions arriving after the logic sampled
    The logic sampled therm 50 ps after clk fell, while small decisions were still
    regenerating in the slave, and therm and clk_logic drove ideal loads. clk_logic is now
-   buffered from clk_latch and rises about 140 ps after it, late in the slave's held window,
-   clkb_latch falls ahead of clk_latch rising so the master starts sooner, and the output
+   buffered from clk_latch and rises 110 to 190 ps after it, just after the slave reopens
+   and at least 300 ps before the new decision can reach therm, clkb_latch falls ahead of clk_latch rising so the master starts sooner, and the output
    inverters are stronger. therm carries 20 fF of wire and a flip-flop D pin, and clk_logic
    50 fF of wire and 16 clock pins (pin values from the kit's typical library). The
    regeneration bench finds every overdrive it tries, down to 0.055 mV, in time, with 413,
@@ -130,6 +130,18 @@ Master input pair in triode in hold (open)
    ss_cold and ff_hot, 24 um cascodes gave -31 and -71 mV, and cascodes at L = 0.2 um gave
    -41 and -78 mV. Removing the cascodes gains 8 mV at ss_cold but raises the hysteresis at
    tt to 3.2 mV, so they stay. The slice_saturation row stands in the pending list.
+
+Memory of a full-scale sample (open)
+   In the review of the changed slice, a 1 mV input right after a full-scale sample of the
+   other sign was decided wrongly at every corner, because the preamplifier output
+   (1.75 kohm into about 70 fF, 110 to 130 ps) still carried the previous sample when the
+   master started. An NMOS (2 x 0.13 um) now shorts po and pn while clk_latch is high, when
+   the master's cascodes isolate it from them. On the schematic at tt this took the memory
+   after full-scale samples from 2.63 to 1.31 mV and the hysteresis from 0.23 to 0.14 mV
+   (hysteresis bench, ``signoff sim --schematic``). On the drawn slice with its final delay
+   chain the memory is 0.94 mV at tt and 4.1 mV at ss_cold (same bench on the extracted
+   slice). The 0.5 mV target for the memory after full-scale samples is still missed; that
+   row is a stretch row.
 
 Preamplifier gain
    Loads to ground limit the gain to about gm/Id times half the load drop, 1.25 at tt. NMOS
@@ -279,8 +291,80 @@ Routing channels that blocked each other
    Nets with pins on both sides of a channel could block each other's risers. The script now
    orders them topologically.
 
+Systematic offset from the cross-coupled row
+   The first drawn slice had its threshold 15.5 mV below its taps at tt without mismatch
+   (offset bench on the extracted slice, ``signoff sim`` at tt with no samples), against
+   -0.5 mV on the schematic. The master's cross-coupled pair was drawn ABBA, so mp
+   ran over the whole row and coupled 3.2 fF to the pair's common source against 1.7 fF for
+   mn, and sn and mp ran beside the delayed and latch clocks. Adding the missing coupling as
+   capacitors to a copy of the extracted netlist moved the threshold by 10.5 mV for the
+   common source and by 8 mV for the clocks, while balancing only the total capacitance of
+   each pair (which differed by 10 to 18 %) moved it 3 mV the wrong way (scratch runs). The pair now has four fingers a device, drawn ABBA BAAB,
+   and qp, qn, sp and sn keep empty neighbouring tracks and columns as po, pn, mp and mn do.
+   The threshold is 2.5 mV from the taps with that change and -1.0 mV once the
+   preamplifier reset was added (same bench and run type).
+
+Latch delays slowed by the drawn wiring
+   On the drawn slice at ss_cold, a decision 10 mV from the threshold right after one 20 mV
+   the other way went the old way, so the hysteresis bench found no threshold within 12 mV of
+   the taps. The local delay inverters had been sized for gate loads alone, and the drawn d1,
+   e1, dly, dlyb and rs carry 10 to 22 fF of wire each. dly rose 320 ps after clk_latch
+   against 180 ps on the schematic, the master equaliser stayed on until about 60 ps before
+   the next sample, and the master entered regeneration with 1.3 mV where the schematic had
+   12 mV (scratch transients of the hysteresis deck at ss_cold, input 245 then 215 mV). The
+   first inverters are now 0.8/3.2 um and the second ones and the rs inverter 2/4 um. With
+   them the drawn slice's dly rises 193 ps after clk_latch and its master holds 11 mV at the
+   same instant (same scratch transient).
+
+Hysteresis of the drawn slice (open)
+   With the faster delays the drawn slice's hysteresis is 0.47 mV at ss_cold but 1.97 mV at
+   tt (hysteresis bench, ``signoff sim`` on the extracted slice), against the row's 1.5 mV
+   and 0.14 mV on the schematic. At tt the threshold after a negative decision is the lower
+   one, so the previous decision now pushes the next one the other way. A slave that opens
+   later cuts it at tt and ff_hot but leaves no time for the slave at ss_cold. Three
+   recorded attempts on the delay chain (extracted slice, same bench): the sizes above gave
+   1.97 mV at tt and 0.47 mV at ss_cold; a chain with the slave-opening edges at their
+   first sizes and the equaliser edges fast gave 0.75 mV at tt, but at ss_cold no decision
+   within 12 mV of the taps reached therm before clk_logic; halfway sizes gave 1.45 mV at
+   ss_cold and 2.16 mV at ff_hot. We kept the first, which keeps the timing margin at
+   ss_cold (0.30 mV smallest overdrive in time, 103 ps to spare at 1 mV, regeneration bench
+   on the extracted slice), and the hysteresis row stands in the pending list. The cause of
+   the opposite-sign kick at tt is not found yet.
+
 Benches
 -------
+
+Saturation margins on the extracted slice
+   The saturation bench read device operating points by instance name, and the extracted
+   netlist renumbers its devices. The bench now writes every device's operating point at
+   90 instants over two and a half cycles, and measure/saturation.py finds each device's
+   role (tail, pair, load, cascode, source) from its nets in the run's netlist. Its input
+   also sat 22 and 2 mV above the taps, not 10 mV either side as its title says; it is now
+   235 and 215 mV. On the extracted slice at tt it counts the slave and output pairs at
+   instants where they switch through balance, so it reads -210 mV in track there. Which
+   instants should count for a switching pair is still open.
+
+Trim benches on the extracted slice
+   The trim bench took about 10 CPU-minutes a corner on the extracted slice, because each
+   of its 32 codes read the netlist again and solved a fresh operating point. The code is now
+   a swept voltage, so one DC sweep steps through every code from one solution (2 CPU-minutes
+   at tt, same figures to 0.001 mV). The calibration-mux and trim_mismatch benches work the
+   same way. A code change still costs about 240 Newton iterations on the extracted slice,
+   against about 40 for a 1.5 mV step within a code, so a second, finer pass around each
+   threshold saved nothing. trim_mismatch takes about 42 s a sample at tt (scratch runs).
+
+Offset search cost
+   The offset bench's nine transients cost about 80 s a sample on the extracted slice. The
+   search window is now 64 mV either side of the taps with eight steps (0.5 mV), and reltol
+   is 1e-3. On one mismatch draw of the first drawn slice at tt both tolerances gave the same
+   threshold, 186.75 mV (scratch runs). A run now takes about 67 s at tt.
+
+Search windows that missed the drawn slice
+   The hysteresis and regeneration benches searched within 6 and 4 mV of the taps. The
+   first drawn slice's threshold sat 15.5 mV away, so the hysteresis bench printed nothing,
+   and the regeneration bench failed on a measure of the master's swing after a decision that
+   had gone the wrong way. Both now search within 12 mV of the taps, and the regeneration
+   bench times the master's swing only after a right decision.
 
 Control-language conditions that read false
    An ``if`` on an expression of node voltages in an ngspice control block read false

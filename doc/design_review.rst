@@ -154,7 +154,9 @@ configuration of the converter and run at every corner unless the row says other
        tail bias for slave and output stage.
      - hysteresis row (max 1.5 mV, the calibration budget's share for decision noise),
        hysteresis bench on the extracted slice. The design target of 0.5 mV is missed at
-       ss_cold (1.22 mV on the schematic); see the design notes.
+       ss_cold (1.22 mV on the schematic before the preamplifier reset of S1). On the
+       extracted slice the row itself is missed at tt (1.97 mV) and stands in
+       signoff/pending; see the design notes.
    * - C2
      - Slow regeneration: the smallest overdrive that reaches the logic in time is 5.6 to
        6 mV, and a band of about 0.08 LSB around every threshold is decided late.
@@ -162,7 +164,8 @@ configuration of the converter and run at every corner unless the row says other
      - clk_logic taken from clk_latch, late in the slave's held window; master isolated from
        the preamplifier during regeneration; stronger output stage.
      - regeneration row (max 1 mV), regeneration bench on the extracted slice, which also
-       prints the latch time constant and the setup and hold margins at the flip-flop.
+       prints the latch time constant and the setup margin at the flip-flop for 1 mV and
+       10 mV of overdrive. It prints no hold margin; S9 below gives one from a scratch run.
    * - C3
      - Master, slave and output tails in triode at every corner; vbp ripples 7 to 12 mV.
      - serious
@@ -228,7 +231,8 @@ configuration of the converter and run at every corner unless the row says other
      - moderate
      - Wire and flip-flop pin loads in adc_core; seven slices' clock load in the slice
        benches; therm captured straight into flip-flops.
-     - regeneration row and its printed setup and hold margins.
+     - regeneration row and its printed setup margins. The hold margin is not printed by any
+       bench (S9).
    * - C12
      - No transistor figure for the shift between calibration (taps at the slice) and
        conversion (through T/H and buffer).
@@ -248,3 +252,87 @@ configuration of the converter and run at every corner unless the row says other
      - Not fixed yet.
      - not covered yet: the reset test belongs with the calibration logic.
 
+Review of the changed slice
+---------------------------
+
+The slice's architecture changed in the repairs above (cascoded master with equalisers, a
+delayed and cascoded slave, local bias, bleed sinks, a steered trim DAC, a replica trim
+reference and clk_logic from the latch clock). Before it was drawn, one reviewer who had only
+the specification and the changed netlists worked concrete cases through it at the worst
+corner, with hand figures from the kit's model cards and short scratch runs of one slice and
+of the whole core at tt. No mismatch was simulated in that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - 1 mV right after a full-scale sample of the other sign is decided wrongly at every
+       corner: the preamplifier output still carries the previous sample (110 to 130 ps)
+       when the master starts, 2.7 to 3.8 mV input-referred.
+     - major
+     - An NMOS shorts po and pn while clk_latch is high. Memory after full-scale samples
+       1.31 mV on the schematic at tt (2.63 before); 0.94 mV at tt and 4.1 mV at ss_cold
+       on the extracted slice.
+     - full_scale_memory row of the hysteresis bench (a stretch row, target 0.5 mV, still
+       missed); regeneration row, which searches the threshold after a full-scale sample.
+   * - S2
+     - The equaliser lasts 175 to 300 ps, not about 100 ps as the comments said; the slave
+       opens 81 to 142 ps after clk_latch.
+     - minor
+     - Comments corrected to the measured delays.
+     - Nothing runs on a comment; the delays come from the reviewer's scratch runs.
+   * - S3
+     - For a small input the slave opens while the master has grown only about five times;
+       it still copies the right sign and its kick is under 0.1 mV at the master.
+     - none
+     - Comment no longer says the master has regenerated when the slave opens.
+     - regeneration row.
+   * - S4
+     - Master tail 114 mV across it against 129 mV of saturation voltage for 20 ps at each
+       clock crossing at ss_cold; slave tail 21 mV of margin at the balanced point.
+     - minor
+     - Check the tails on the extracted slice.
+     - slice_saturation row on the extracted slice (pending, see the design notes).
+   * - S5
+     - Trim reach and step with one unit off by its sigma: the carry step moves 0.04 mV; the
+       trim DAC comment said 2c + 1 units.
+     - none
+     - Comment corrected.
+     - trim_range, trim_step, trim_reach_mismatch and trim_carry_mismatch rows.
+   * - S6
+     - The trim step spreads 18 % from ss to ff because the replica tail comes straight from
+       vbp while the slice tails use the local mirror; a hand 3 sigma estimate puts the
+       +15 code reach at ss near 47 mV.
+     - minor
+     - Not changed.
+     - trim_reach_mismatch row (14 draws of three slices a corner). Not covered beyond
+       those draws.
+   * - S7
+     - In calibration the threshold error grows to 3.9 mV at ff_hot when the input common
+       mode is 0.12 V; at the buffer's 0.16 to 0.20 V it is under 0.7 mV.
+     - minor
+     - The datasheet must state the common-mode window.
+     - cal_mux row at 0.20 V. Not covered yet: the datasheet is not written.
+   * - S8
+     - Kickback into the taps and the input: 2 mV on t1 - t7 at ss_cold, only while that
+       comparator is far from its threshold.
+     - none
+     - None.
+     - shift bench (kickback at the decision).
+   * - S9
+     - clk_logic rises 27 to 52 ps after the slave reopens, not before as the comments said;
+       hold slack at the flip-flop 319 ps or more, setup slack 477 ps or more.
+     - minor
+     - Comments corrected; the hold margin rests on the slow slave path.
+     - Setup margin printed by the regeneration bench. Hold margin not covered by a bench.
+   * - S10
+     - Start-up of the local bias and the bias loop with its new load.
+     - none
+     - None.
+     - startup and bias_stability rows.

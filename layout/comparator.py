@@ -27,14 +27,15 @@ MOS = {
     "Mb2": ("pmos", "pn", "tn", "tb", "tb", 20, 0.2, 4),
     "Mkp": ("nmos", "po", "nbn", "vss", "vss", 32, 1.5, 8),
     "Mkn": ("nmos", "pn", "nbn", "vss", "vss", 32, 1.5, 8),
+    "Mpr": ("nmos", "po", "clk_latch", "pn", "vss", 2, 0.13, 1),
     # master latch
     "Mtm": ("pmos", "tm", "vbl", "vdd", "vdd", 200, 0.5, 40),
     "Mkm1": ("pmos", "tmi", "clk_latch", "tm", "tm", 16, 0.13, 4),
     "Mkm2": ("pmos", "tmx", "clkb_latch", "tm", "tm", 16, 0.13, 4),
     "Mm1": ("pmos", "qn", "po", "tmi", "tmi", 10, 0.2, 2),
     "Mm2": ("pmos", "qp", "pn", "tmi", "tmi", 10, 0.2, 2),
-    "Mm3": ("pmos", "mn", "mp", "tmx", "tmx", 10, 0.13, 2),
-    "Mm4": ("pmos", "mp", "mn", "tmx", "tmx", 10, 0.13, 2),
+    "Mm3": ("pmos", "mn", "mp", "tmx", "tmx", 10, 0.13, 4),
+    "Mm4": ("pmos", "mp", "mn", "tmx", "tmx", 10, 0.13, 4),
     # master isolation
     "Mq1": ("pmos", "mn", "clk_latch", "qn", "qn", 8, 0.13, 2),
     "Mq2": ("pmos", "mp", "clk_latch", "qp", "qp", 8, 0.13, 2),
@@ -47,16 +48,16 @@ MOS = {
     "Mqc": ("nmos", "qp", "rs", "qb", "vss", 1, 0.13, 1),
     "Mqd": ("nmos", "qb", "clkb_latch", "qn", "vss", 1, 0.13, 1),
     # latch timing
-    "Md1n": ("nmos", "d1", "clk_latch", "vss", "vss", 0.3, 0.2, 1),
-    "Md1p": ("pmos", "d1", "clk_latch", "vdd", "vdd", 1.2, 0.2, 1),
-    "Md2n": ("nmos", "dly", "d1", "vss", "vss", 1, 0.13, 1),
-    "Md2p": ("pmos", "dly", "d1", "vdd", "vdd", 2, 0.13, 1),
-    "Me1n": ("nmos", "e1", "clkb_latch", "vss", "vss", 0.3, 0.2, 1),
-    "Me1p": ("pmos", "e1", "clkb_latch", "vdd", "vdd", 1.2, 0.2, 1),
-    "Me2n": ("nmos", "dlyb", "e1", "vss", "vss", 1, 0.13, 1),
-    "Me2p": ("pmos", "dlyb", "e1", "vdd", "vdd", 2, 0.13, 1),
-    "Me3n": ("nmos", "rs", "dlyb", "vss", "vss", 1, 0.13, 1),
-    "Me3p": ("pmos", "rs", "dlyb", "vdd", "vdd", 2, 0.13, 1),
+    "Md1n": ("nmos", "d1", "clk_latch", "vss", "vss", 0.8, 0.2, 1),
+    "Md1p": ("pmos", "d1", "clk_latch", "vdd", "vdd", 3.2, 0.2, 1),
+    "Md2n": ("nmos", "dly", "d1", "vss", "vss", 2, 0.13, 1),
+    "Md2p": ("pmos", "dly", "d1", "vdd", "vdd", 4, 0.13, 1),
+    "Me1n": ("nmos", "e1", "clkb_latch", "vss", "vss", 0.8, 0.2, 1),
+    "Me1p": ("pmos", "e1", "clkb_latch", "vdd", "vdd", 3.2, 0.2, 1),
+    "Me2n": ("nmos", "dlyb", "e1", "vss", "vss", 2, 0.13, 1),
+    "Me2p": ("pmos", "dlyb", "e1", "vdd", "vdd", 4, 0.13, 1),
+    "Me3n": ("nmos", "rs", "dlyb", "vss", "vss", 2, 0.13, 1),
+    "Me3p": ("pmos", "rs", "dlyb", "vdd", "vdd", 4, 0.13, 1),
     # slave latch
     "Mts": ("pmos", "ts", "vbs", "vdd", "vdd", 150, 0.5, 30),
     "Mks1": ("pmos", "tsa", "clkb_latch", "ts", "ts", 12, 0.13, 4),
@@ -134,7 +135,7 @@ PORTS = "vdd vss inp inn tp tn clk_latch clkb_latch cal_en vbp vbtrim trim0 trim
 PROBES = ["po", "pn", "mp", "mn"]
 PAIRS = [("po", "pn"), ("mp", "mn"), ("qn", "qp"), ("sp", "sn"), ("un", "up"), ("a", "b"), ("tp", "tn"),
          ("inp", "inn"), ("ta", "tb")]
-GUARDED = ["po", "pn", "mp", "mn"]  # their risers and tracks keep empty neighbours
+GUARDED = ["po", "pn", "mp", "mn", "qp", "qn", "sp", "sn"]  # their risers and tracks keep empty neighbours
 
 # PLACEMENT
 # rows from the bottom, groups from the left; a group shares one well
@@ -159,8 +160,8 @@ ROWS = [
     [{"units": "tap Mtc Mts Mbe tap"}],
     [{"units": "tap dummy Ma1 Ma2 Ma2 Ma1 dummy"}, {"units": "Ms1 Mc1 tap Mc2 Ms2"},
      {"units": "dummy Mb1 Mb2 Mb2 Mb1 dummy tap"}],
-    [{"units": "tap dummy Mkp Mkn Mkn Mkp dummy tap"}],
-    [{"units": "tap Mkm1"}, {"units": "tap dummy Mm4 Mm3 Mm3 Mm4 dummy tap", "axis": True}, {"units": "Mkm2 tap"}],
+    [{"units": "tap dummy Mkp Mkn Mpr Mkn Mkp dummy tap"}],
+    [{"units": "tap Mkm1"}, {"units": "tap dummy Mm4 Mm3 Mm3 Mm4 Mm3 Mm4 Mm4 Mm3 dummy tap", "axis": True}, {"units": "Mkm2 tap"}],
     [{"units": "tap Mq1"}, {"units": "tap dummy Mm1 Mm2 Mm2 Mm1 dummy tap", "axis": True}, {"units": "Mq2 tap"}],
     [{"units": "tap Mqa Mqb Mqc Mqd"}, {"units": "Mea Meb Mec Med", "axis": True},
      {"units": "Md1n Md2n Me1n Me2n Me3n Mc5 Mc6 Mo1n Mo2n tap"}],

@@ -17,9 +17,19 @@ resistors and cap_cmim capacitors only.
 ```
 
 Each slice has a calibration input mux, a preamplifier of two PMOS pairs (vinp against
-t_k, vinn against t_(8-k)), a CML master and slave latch, a CML-to-CMOS stage and a signed
-5-bit current-steering trim DAC. Every tail current is a copy of V(t4)/R_ref and every load
-is rppd, so every common mode is a resistor ratio times the ladder.
+t_k, vinn against t_(8-k)) whose outputs are shorted while the master regenerates, a CML
+master latch behind cascodes that isolate it during regeneration, a slave latch opened on a
+local delayed clock, a CML-to-CMOS stage and a signed 5-bit current-steering trim DAC of 32
+equal units. Every tail current is a local copy of V(t4)/R_ref and every load is rppd, so
+every common mode is a resistor ratio times the ladder. clk_logic is a buffered copy of
+clk_latch, and the logic captures therm in flip-flops on its rising edge before it counts.
+
+The slice is drawn in KLayout Python (`layout/comparator.py`, `make layout` writes
+`build/layout/comparator.gds`). It is extracted with capacitance and stands in every bench
+that holds a comparator; the other blocks are simulated as schematics with estimated wire
+loads.
+
+![Comparator slice layout](doc/layout_comparator.png)
 
 ## Results
 
@@ -53,8 +63,8 @@ in `signoff/pending`.
 
 ## Use
 
-Two commands set up everything they need on a fresh machine with the kit, ngspice, Icarus
-and signoff installed:
+Two commands set up everything they need on a fresh machine with the kit, ngspice, Icarus,
+KLayout, Magic, Netgen and signoff installed:
 
 ```
 make sine    # converts the 117.1875 MHz sine at tt on transistors, writes build/sine/spectrum_tt.png (about 15 CPU-minutes)
@@ -62,9 +72,12 @@ make test    # measurement tests and the logic link smoke test
 ```
 
 The project needs the `signoff` tool, which judges every bench against the locked limits:
-`signoff run signoff/doovik.toml` runs them all at every corner. Only a verdict of
-SIGNOFF PASS is signed off. `.ci/run` builds the RTL, runs `make test`, runs `signoff run`
-on every configuration in `signoff/` and prints `signoff/pending`.
+`signoff run signoff/doovik.toml` runs them all at every corner on the extracted slice, and
+`signoff run signoff/comparator.toml` checks the slice's layout (DRC, LVS, extraction and its
+trim step). Only a verdict of SIGNOFF PASS is signed off. `.ci/run` builds the RTL and the
+slice layout, runs `make test`, runs `signoff run` on every configuration in `signoff/` and
+prints `signoff/pending`. `make crossings` runs each block's shortest bench at the crossings
+of the specification's ranges, outside CI (doc/crossings.rst).
 
 ## Layout of the tree
 
@@ -74,6 +87,8 @@ on every configuration in `signoff/` and prints `signoff/pending`.
 | `benches/` | ngspice decks, one a bench, and the link that runs the RTL through d_cosim |
 | `rtl/` | SystemVerilog logic |
 | `measure/` | Python SNDR, missing-code and spectrum code; its tests are in `tests/` |
-| `scripts/` | Tcl drivers for `make sine` and the logic smoke test |
-| `signoff/` | the locked limits, the project's configuration and the pending list |
-| `doc/` | design notes and the review table |
+| `layout/` | KLayout Python scripts that draw the comparator slice and its picture |
+| `scripts/` | Tcl drivers for `make sine`, the crossing runs and the logic smoke test |
+| `signoff/` | the locked limits, the project's configurations and the pending list |
+| `tests/` | pytest tests and the planted faults that the sign-off applies to a copy |
+| `doc/` | design notes, the review table, the crossing runs and the plots |
