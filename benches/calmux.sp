@@ -67,48 +67,57 @@ X5 vdd 0 inp5 inn5 t5 t3 ck ckb cal vbp vbtrim b0 b1 b2 b3 b4 o5 comparator
 X6 vdd 0 inp6 inn6 t6 t2 ck ckb cal vbp vbtrim b0 b1 b2 b3 b4 o6 comparator
 X7 vdd 0 inp7 inn7 t7 t1 ck ckb cal vbp vbtrim b0 b1 b2 b3 b4 o7 comparator
 
+* Without a shunt most DC points on the extracted slices fell back to gmin stepping.
+* 1 Gohm from every node to ground, 1 nA at most, cuts a run to less than half.
+.option rshunt=1e9
+
 .control
 set num_threads=1
 option itl2=300
 
 * FLIP CODES
-* A slice's flip code is the lowest code with a negative master output, -16 if
-* every code gives one and 16 if none does. The outer sweep runs the signal
-* path first and the calibration taps second.
-dc Vcode -16 15 1 Vcal 0 $&vdd $&vdd
+* A slice's flip code is the lowest code with a negative master output. Each
+* slice flips within a few codes of 0 without mismatch, so the sweep covers -8
+* to 7; a slice that flips at either end of it gives no figure, and the run
+* fails. The outer sweep runs the signal path first and the calibration taps
+* second.
+dc Vcode -8 7 1 Vcal 0 $&vdd $&vdd
 let flips = vector(14)
 let decision = v(x1.mp) - v(x1.mn)
 let positive = decision gt 0
-let flips[0] = -16 + 32*mean(positive[0,31])
-let flips[7] = -16 + 32*mean(positive[32,63])
+let flips[0] = -8 + 16*mean(positive[0,15])
+let flips[7] = -8 + 16*mean(positive[16,31])
 let decision = v(x2.mp) - v(x2.mn)
 let positive = decision gt 0
-let flips[1] = -16 + 32*mean(positive[0,31])
-let flips[8] = -16 + 32*mean(positive[32,63])
+let flips[1] = -8 + 16*mean(positive[0,15])
+let flips[8] = -8 + 16*mean(positive[16,31])
 let decision = v(x3.mp) - v(x3.mn)
 let positive = decision gt 0
-let flips[2] = -16 + 32*mean(positive[0,31])
-let flips[9] = -16 + 32*mean(positive[32,63])
+let flips[2] = -8 + 16*mean(positive[0,15])
+let flips[9] = -8 + 16*mean(positive[16,31])
 let decision = v(x4.mp) - v(x4.mn)
 let positive = decision gt 0
-let flips[3] = -16 + 32*mean(positive[0,31])
-let flips[10] = -16 + 32*mean(positive[32,63])
+let flips[3] = -8 + 16*mean(positive[0,15])
+let flips[10] = -8 + 16*mean(positive[16,31])
 let decision = v(x5.mp) - v(x5.mn)
 let positive = decision gt 0
-let flips[4] = -16 + 32*mean(positive[0,31])
-let flips[11] = -16 + 32*mean(positive[32,63])
+let flips[4] = -8 + 16*mean(positive[0,15])
+let flips[11] = -8 + 16*mean(positive[16,31])
 let decision = v(x6.mp) - v(x6.mn)
 let positive = decision gt 0
-let flips[5] = -16 + 32*mean(positive[0,31])
-let flips[12] = -16 + 32*mean(positive[32,63])
+let flips[5] = -8 + 16*mean(positive[0,15])
+let flips[12] = -8 + 16*mean(positive[16,31])
 let decision = v(x7.mp) - v(x7.mn)
 let positive = decision gt 0
-let flips[6] = -16 + 32*mean(positive[0,31])
-let flips[13] = -16 + 32*mean(positive[32,63])
+let flips[6] = -8 + 16*mean(positive[0,15])
+let flips[13] = -8 + 16*mean(positive[16,31])
 let signal_flips = flips[0,6]
 let cal_flips = flips[7,13]
 print signal_flips cal_flips
 let flip_code_gap = vecmax(abs(cal_flips - signal_flips))
-echo "flip_code_gap = $&flip_code_gap"
+let inside = min(vecmin(flips) + 8, 8 - vecmax(flips))
+if inside gt 0
+  echo "flip_code_gap = $&flip_code_gap"
+end
 .endc
 .end

@@ -352,6 +352,16 @@ Trim benches on the extracted slice
    same way. A code change still costs about 240 Newton iterations on the extracted slice,
    against about 40 for a 1.5 mV step within a code, so a second, finer pass around each
    threshold saved nothing. trim_mismatch takes about 42 s a sample at tt (scratch runs).
+   With its sign bit held at zero in a copy of the bench it reads a reach of 0 mV and a
+   carry step of 56 to 60 mV at tt and fails both of its rows (two samples, scratch).
+
+Calibration-mux bench on the extracted slices
+   The calibration-mux bench's DC sweep took 15 to 30 minutes a corner on seven extracted
+   slices, because nearly every code fell back to gmin stepping (sign-off run, second pass).
+   A 1 Gohm shunt from every node to ground (1 nA at most) cut a run of eight codes from
+   3.7 to 1.5 minutes at ss_cold (scratch runs), and the sweep now covers codes -8 to 7,
+   where every slice flips without mismatch, with no figure when a slice flips at either
+   end. A run takes 3.8 minutes at tt and 5.6 at ss_cold (``signoff sim``).
 
 Offset search cost
    The offset bench's nine transients cost about 80 s a sample on the extracted slice. The

@@ -189,7 +189,8 @@ configuration of the converter and run at every corner unless the row says other
      - C4 fixed first; degeneration and Cs resized. The buffer's DC transfer (gain, cubic
        term, INL) is printed at every corner for the model.
      - full_scale row (-1 % to +4 %), hold bench. Not met at ff_hot (+4.85 % on the
-       schematic) or at three crossings; the analysis and three attempts are in the design
+       schematic, +5.05 % in the sign-off run with the extracted slices) or at three
+       crossings; the analysis and three attempts are in the design
        notes and the row is in signoff/pending.
    * - C6
      - Preamplifier gain 1.14 to 1.42, offset sigma 11.24 mV at ff_hot before layout.

@@ -33,24 +33,38 @@ loads.
 
 ## Results
 
-Figures from the sign-off run of the first cut, `signoff run signoff/doovik.toml` on
-2026-12-20 (report in `build/signoff/doovik/`), all on schematics with estimated wire loads.
-The comparator slice is not drawn yet, so rows that the specification holds on the extracted
-slice are met on the schematic only.
+Figures from the sign-off run of commit b75c637, `signoff run signoff/doovik.toml` as `.ci/run`
+calls it on a clean clone on 2026-12-21 (report in `build/signoff/doovik/`). Every bench that
+holds a comparator simulates the drawn slice, extracted with capacitance. The T/H, buffer,
+ladder, bias and clock driver are schematics with estimated wire loads. Rows marked pending
+are in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Wrong codes at code centres (function_tt) | 0 | 0 | | |
-| SNDR, 117.1875 MHz, 128 conversions, trims at mid-code | >= 15 dB | 19.75 dB | 19.06 dB | 19.82 dB |
+| SNDR, 117.1875 MHz, 128 conversions, trims at mid-code | >= 15 dB | 19.10 dB | 18.39 dB | 19.55 dB |
 | Missing codes in the same record | 0 | 0 | 0 | 0 |
-| Power, supply and references, 1 GS/s | <= 26 mW | 14.77 mW | | |
-| Buffer settling error 250 ps into hold | <= 7.5 mV | 1.76 mV | 2.73 mV | 0.89 mV |
-| Slice offset sigma before trim, 40 samples | <= 12 mV | 7.92 mV | 5.71 mV | 11.24 mV |
-| Trim reach, worst of comparators 1, 4, 7 | >= 48 mV | 56.6 mV | 50.5 mV | 62.7 mV |
-| Largest trim step, worst of comparators 1, 4, 7 | <= 5 mV | 3.90 mV | 3.50 mV | 4.37 mV |
-| Bias start-up, worse of 100 ns and 10 us ramps | <= 1 us | 0.107 us | 0.124 us | 0.096 us |
-| Bias loop phase margin | >= 60 deg | 86.1 deg | 86.0 deg | 88.0 deg |
+| Power, supply and references, 1 GS/s | <= 26 mW | 19.10 mW | | |
+| Buffer settling error 250 ps into hold | <= 7.5 mV | 2.72 mV | 1.43 mV | 2.60 mV |
+| Slice offset sigma before trim, 40 samples | <= 12 mV | 7.12 mV | 7.30 mV | 8.19 mV |
+| Slice offset mean, same samples | printed | -1.06 mV | -0.63 mV | -1.60 mV |
+| Trim reach, worst of comparators 1, 4, 7 | >= 48 mV | 58.0 mV | 53.7 mV | 63.0 mV |
+| Largest trim step, worst of comparators 1, 4, 7 | <= 5 mV | 3.94 mV | 3.66 mV | 4.32 mV |
+| Trim reach under mismatch, 14 samples | >= 48 mV | 54.5 mV | 49.9 mV | 59.4 mV |
+| Largest carry step under mismatch, 14 samples | <= 5 mV | 4.44 mV | 4.19 mV | 4.73 mV |
+| Bias start-up, worse of 100 ns and 10 us ramps | <= 1 us | 0.026 us | 0.045 us | 0.003 us |
+| Bias loop phase margin | >= 60 deg | 77.5 deg | 78.0 deg | 79.4 deg |
 | Calibration mux flip-code gap, seven slices | <= 1 | 0 | 0 | 0 |
+| Slice hysteresis after 20 mV decisions (pending) | <= 1.5 mV | 1.97 mV | 0.47 mV | 2.48 mV |
+| Slice memory after full-scale decisions | 0.5 mV, stretch | 0.94 mV | 4.13 mV | 0.19 mV |
+| Smallest overdrive that reaches the logic in time | <= 1 mV | 0.055 mV | 0.296 mV | 0.055 mV |
+| Slice saturation margin (pending) | >= 50 mV | -184 mV | -134 mV | -236 mV |
+| Input-referred full scale of T/H and buffer (pending) | -1 % to +4 % | +1.53 % | -0.78 % | +5.05 % |
+| Buffer saturation margin | >= 50 mV | 166 mV | 96 mV | 64 mV |
+
+The drawn slice alone (`signoff run signoff/comparator.toml`, same run) gives SIGNOFF PASS:
+no DRC error, an LVS match, and a largest trim step of 4.31 mV on comparator 7's taps against
+5 mV, on 5583 um2.
 
 ![Output spectrum at tt](doc/spectrum_tt.png)
 
@@ -58,8 +72,8 @@ The spectrum above is the tt record of the same bench, written by `make sine`
 (`scripts/sine.tcl`, which plots with `measure/plot_spectrum.py`) on 2026-12-20.
 
 The power excludes the logic, which the ngspice runs simulate as RTL. The model, the
-calibration state machine, the flow and the slice layout are not built yet; their rows stand
-in `signoff/pending`.
+calibration state machine and the flow are not built yet; their rows stand in
+`signoff/pending`.
 
 ## Use
 
