@@ -408,14 +408,68 @@ cycles. It now reads one hold a segment, which gave the same worst hold within
 0.02 mV at tt and ss_cold and saves about a quarter of its CPU time.
 
 Comparator slice
-   Trim reach is 53.7 to 62.4 mV and the largest step 3.66 to 4.27 mV, and the
-   calibration mux shows no flip-code gap at any crossing.
+   On the schematic slice of that run, trim reach is 53.7 to 62.4 mV and the
+   largest step 3.66 to 4.27 mV, and the calibration mux shows no flip-code gap
+   at any crossing.
 
 Whole converter
-   The codes bench failed at every crossing. At ss_cold and ss_bcs_cold the
-   operating point of the transient did not converge, and elsewhere 7 codes
-   each came one conversion late. Both came with the slice and clock driver
-   rework: with the committed slice, bias and clock driver and the new
-   track-and-hold and buffer, codes gave no wrong code at tt and ss_cold
-   (scratch runs), and the reworked tree alone gives 7 wrong codes at tt. The
-   table will be rerun once that work lands.
+   In that run the codes bench failed at every crossing: the transient's
+   operating point did not converge at ss_cold and ss_bcs_cold, and elsewhere
+   7 codes each came one conversion late, while the slice and clock driver were
+   being reworked.
+
+Drawn slice
+-----------
+
+After the slice was drawn and put back, the benches that hold comparators were
+run again at the crossings on commit faead45, with the extracted slice in every
+position: codes with ``tclsh scripts/crossings.tcl --benches "codes calmux
+trim" --jobs 3 --out build/crossings-slice`` (stopped once the codes runs were
+done), calmux and trim with ``tclsh scripts/crossings.tcl --benches "calmux
+trim" --jobs 5 --out build/crossings-slice2``, both with the notes written to a
+scratch copy. Every run met its rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 12 12
+
+   * - Corner
+     - Wrong codes
+     - Flip-code gap
+     - Trim reach, mV
+     - Trim step, mV
+   * - ss_cold
+     - 0
+     - 0
+     - 53.7
+     - 3.66
+   * - ss_hot
+     - 0
+     - 0
+     - 58.1
+     - 3.95
+   * - ff_hot_low
+     - 0
+     - 0
+     - 62.4
+     - 4.27
+   * - ff_cold
+     - 0
+     - 0
+     - 58.4
+     - 3.98
+   * - ss_bcs_cold
+     - 0
+     - 0
+     - 54.5
+     - 3.72
+   * - ff_wcs_hot
+     - 0
+     - 0
+     - 61.8
+     - 4.25
+
+The read-time fix in the logic and the codes bench took the late codes away,
+and the drawn slice converts with no wrong code at every crossing. The
+stability, start-up, settle, hold and shift benches were not run again on the
+drawn slice; the figures above the drawn-slice table are the latest for them.

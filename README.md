@@ -33,8 +33,9 @@ loads.
 
 ## Results
 
-Figures from the sign-off run of commit b75c637, `signoff run signoff/doovik.toml` as `.ci/run`
-calls it on a clean clone on 2026-12-21 (report in `build/signoff/doovik/`). Every bench that
+Figures from the sign-off run of commit 5014a44, `signoff run signoff/doovik.toml` as `.ci/run`
+calls it on a clean clone on 2026-12-21 (report in `build/signoff/doovik/`). The run of b75c637,
+with the earlier calibration-mux bench, gave the same figures. Every bench that
 holds a comparator simulates the drawn slice, extracted with capacitance. The T/H, buffer,
 ladder, bias and clock driver are schematics with estimated wire loads. Rows marked pending
 are in `signoff/pending` with their reasons.
