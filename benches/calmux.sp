@@ -17,15 +17,11 @@ Vcal cal 0 0
 
 * TRIM CODE
 * The code is a swept voltage shared by all seven slices, so one DC sweep steps
-* through all 32 codes from one operating point. Bit k of its two's complement
+* through the codes from one operating point. Bit k of its two's complement
 * drives trim k.
 Vcode code 0 0
-Bu unsigned 0 v=floor(v(code)+0.5)+32*(v(code)<-0.5)
-Bb0 b0 0 v={vdd}*(floor(v(unsigned)/1+0.001)-2*floor(v(unsigned)/2+0.001))
-Bb1 b1 0 v={vdd}*(floor(v(unsigned)/2+0.001)-2*floor(v(unsigned)/4+0.001))
-Bb2 b2 0 v={vdd}*(floor(v(unsigned)/4+0.001)-2*floor(v(unsigned)/8+0.001))
-Bb3 b3 0 v={vdd}*(floor(v(unsigned)/8+0.001)-2*floor(v(unsigned)/16+0.001))
-Bb4 b4 0 v={vdd}*(floor(v(unsigned)/16+0.001)-2*floor(v(unsigned)/32+0.001))
+.include $ROOT/benches/trim_code.inc
+Xcode code b0 b1 b2 b3 b4 trim_code
 
 * SIGNAL PATH INPUTS
 * each slice gets its own differential input equal to its tap difference, through 50 ohm

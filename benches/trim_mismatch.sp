@@ -36,12 +36,8 @@ Vcal cal 0 0
 * units), 7 to 8 and -9 to -8 (15 units each).
 Vindex index 0 0
 Bcode code 0 v=pwl(v(index), 0,-16, 1,-9, 2,-8, 3,-1, 4,0, 5,7, 6,8, 7,15)
-Bu unsigned 0 v=floor(v(code)+0.5)+32*(v(code)<-0.5)
-Bb0 b0 0 v={vdd}*(floor(v(unsigned)/1+0.001)-2*floor(v(unsigned)/2+0.001))
-Bb1 b1 0 v={vdd}*(floor(v(unsigned)/2+0.001)-2*floor(v(unsigned)/4+0.001))
-Bb2 b2 0 v={vdd}*(floor(v(unsigned)/4+0.001)-2*floor(v(unsigned)/8+0.001))
-Bb3 b3 0 v={vdd}*(floor(v(unsigned)/8+0.001)-2*floor(v(unsigned)/16+0.001))
-Bb4 b4 0 v={vdd}*(floor(v(unsigned)/16+0.001)-2*floor(v(unsigned)/32+0.001))
+.include $ROOT/benches/trim_code.inc
+Xcode code b0 b1 b2 b3 b4 trim_code
 
 * SLICES
 X1 vdd 0 inp1 inn1 t1 t7 ck ckb cal vbp vbtrim b0 b1 b2 b3 b4 o1 comparator
