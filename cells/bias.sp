@@ -40,6 +40,6 @@ XMr2d rd t4 rtail rtail sg13_lv_pmos w=20u l=0.2u ng=4
 XMn1 r1 r1 vss vss sg13_lv_nmos w=48u l=1u ng=8
 XMn1c rd r1 vss vss sg13_lv_nmos w=48u l=1u ng=8
 XMnd rd rd vss vss sg13_lv_nmos w=24u l=1u ng=4  ; near the current density of Mn1, so rd sits at r1 and the subtraction is exact
-XMnc vbtrim rd vss vss sg13_lv_nmos w=3.5u l=1u
+XMnc vbtrim rd vss vss sg13_lv_nmos w=3.35u l=1u  ; 3.5 um scaled by 250/261 ohm of the middle segment, for a 3.9 mV step at tt
 XMpd vbtrim vbtrim vdd vdd sg13_lv_pmos w=20u l=2u ng=10  ; ten trim units
 .ends bias
