@@ -11,8 +11,15 @@ module adc_logic (
   output logic [34:0] trim
 );
 
-  logic       rst_sync_n;
-  logic [2:0] ones;
+  logic        rst_sync_n;
+  logic [6:0]  therm_q;
+  logic [2:0]  ones;
+  logic [2:0]  code_q;
+  logic [1:0]  divider;         // Johnson count, 00 01 11 10
+  logic        cal_clk;
+  logic        cal_en_q;
+  logic        cal_done_q;
+  logic [34:0] trim_q;
 
   // RESET
   reset_sync reset_synchroniser (
@@ -23,22 +30,57 @@ module adc_logic (
 
   // CODE PATH
   ones_count counter (
-    .clk   (clk_logic),
-    .rst_n (rst_sync_n),
-    .therm (therm),
-    .ones  (ones)
+    .clk     (clk_logic),
+    .rst_n   (rst_sync_n),
+    .therm   (therm),
+    .therm_q (therm_q),
+    .ones    (ones)
   );
 
   always_ff @(posedge clk_logic or negedge rst_sync_n) begin
-    if (!rst_sync_n) code <= '0;
-    else             code <= ones;
+    if (!rst_sync_n) code_q <= '0;
+    else             code_q <= ones;
   end
 
+  // CALIBRATION CLOCK
+  // cal_clk rises as the count enters 11, and cal_done stops the count in
+  // 00. The count only looks at cal_done in 00, three clk_logic cycles after
+  // the cal_clk edge that set it, so the path from the slower clock has
+  // three cycles (a multicycle path in the constraints). The count parks
+  // with cal_clk low, which is also its reset state, so that a reset never
+  // makes a rising edge on cal_clk.
+  always_ff @(posedge clk_logic or negedge rst_sync_n) begin
+    if (!rst_sync_n)                            divider <= 2'b00;
+    else if (!(cal_done_q && divider == 2'b00)) divider <= {divider[0], ~divider[1]};
+  end
+
+  // The constraints create the divided clock on this gate's output, so it is
+  // placed by name. The flow removes buffers and clones clock inverters,
+  // which would lose the clock, but leaves an AND gate alone.
+`ifdef SYNTHESIS
+  sg13g2_and2_2 cal_clk_driver (.A(divider[1]), .B(divider[1]), .X(cal_clk));
+`else
+  assign cal_clk = divider[1];
+`endif
+
   // CALIBRATION
-  // No calibration yet, so the comparators stay on the signal path with
-  // every trim at zero.
-  assign cal_en   = 1'b0;
-  assign cal_done = 1'b0;
-  assign trim     = '0;
+  calibration calibrator (
+    .clk      (cal_clk),
+    .rst_n    (rst_sync_n),
+    .therm_q  (therm_q),
+    .cal_en   (cal_en_q),
+    .cal_done (cal_done_q),
+    .trim     (trim_q)
+  );
+
+  // OUTPUTS
+  // rst_n clears every output directly. A reset that is already low when the
+  // supply or the simulation starts gives the flip-flops no edge to clear on,
+  // and their state stays unknown until the first clock edge. The gates make
+  // the outputs zero (trim at mid-code) as soon as rst_n is low.
+  assign code     = code_q & {3{rst_n}};
+  assign cal_en   = cal_en_q & rst_n;
+  assign cal_done = cal_done_q & rst_n;
+  assign trim     = trim_q & {35{rst_n}};
 
 endmodule

@@ -5,12 +5,14 @@ module ones_count (
   input  logic       clk,
   input  logic       rst_n,
   input  logic [6:0] therm,
+  output logic [6:0] therm_q,
   output logic [2:0] ones
 );
 
-  logic [6:0] therm_q;
-  logic [1:0] low_count;   // therm[2:0]
-  logic [2:0] high_count;  // therm[6:3]
+  logic [2:0] low_count;   // ones in therm_q[3:0]
+  logic [1:0] high_count;  // ones in therm_q[6:4]
+  logic       pair_carry, pair_twos;
+  logic       carry;
 
   // CAPTURE
   // The comparators' outputs go straight into flip-flops, because their
@@ -21,19 +23,32 @@ module ones_count (
   end
 
   // PARTIAL COUNTS
-  // A single 7-input count needs three XOR levels and misses 1 ns in the
-  // slow library, so the count is split and registered here first.
+  // The slow library allows two to three gate levels between flip-flops at
+  // 1 GHz. The first stage counts four bits and three bits, which leaves the
+  // second stage one short add.
+  assign pair_carry = (therm_q[0] ^ therm_q[1]) & (therm_q[2] ^ therm_q[3]);
+  assign pair_twos  = (therm_q[0] & therm_q[1]) ^ (therm_q[2] & therm_q[3]);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       low_count  <= '0;
       high_count <= '0;
     end else begin
-      low_count  <= 2'(therm_q[0]) + 2'(therm_q[1]) + 2'(therm_q[2]);
-      high_count <= 3'(therm_q[3]) + 3'(therm_q[4]) + 3'(therm_q[5]) + 3'(therm_q[6]);
+      low_count[0]  <= (therm_q[0] ^ therm_q[1]) ^ (therm_q[2] ^ therm_q[3]);
+      low_count[1]  <= pair_twos | pair_carry;
+      low_count[2]  <= &therm_q[3:0];
+      high_count[0] <= (therm_q[4] ^ therm_q[5]) ^ therm_q[6];
+      high_count[1] <= (therm_q[4] & therm_q[5]) | (therm_q[6] & (therm_q[4] | therm_q[5]));
     end
   end
 
   // SUM
-  assign ones = 3'(low_count) + high_count;
+  // low_count[2] is set only with the other two bits clear, so bit 2 takes
+  // no carry chain.
+  assign carry   = low_count[0] & high_count[0];
+  assign ones[0] = low_count[0] ^ high_count[0];
+  assign ones[1] = low_count[1] ^ high_count[1] ^ carry;
+  assign ones[2] = low_count[2] | (low_count[1] & high_count[1])
+                 | (carry & (low_count[1] | high_count[1]));
 
 endmodule
