@@ -55,3 +55,28 @@ crossings: rtl
 
 clean:
 	rm -rf build
+
+# DATASHEET
+# Outside CI, after a sign-off run. The sweep runs vvp about 5 s a frequency.
+DATASHEET_FOLDER ?= build/signoff/doovik
+DATASHEET_SLICE  ?= build/signoff/comparator
+DATASHEET_COMMIT ?= $(shell git rev-parse --short HEAD 2>/dev/null)
+DATASHEET_RUN    ?= sign-off
+DATASHEET_OUTPUT ?= doc
+MODEL_RUN        ?= tt_sample_1
+SWEEP_RUN        ?= $(DATASHEET_FOLDER)/spec/model/$(MODEL_RUN)
+SWEEP_WORK       ?= build/sndr_sweep
+.PHONY: datasheet sndr-sweep datasheet-commit
+
+datasheet-commit:
+	@test -n "$(DATASHEET_COMMIT)" || { echo "datasheet: no commit to name the sign-off by" >&2; exit 1; }
+
+datasheet: setup datasheet-commit
+	$(PYTHON) measure/datasheet_table.py $(DATASHEET_FOLDER) --comparator $(DATASHEET_SLICE) \
+		--commit $(DATASHEET_COMMIT) --output $(DATASHEET_OUTPUT)/datasheet_figures.rst
+	tclsh scripts/datasheet_plots.tcl $(DATASHEET_FOLDER) --commit $(DATASHEET_COMMIT) --run "$(DATASHEET_RUN)" \
+		--model-run $(MODEL_RUN) --output $(DATASHEET_OUTPUT)
+
+sndr-sweep: setup datasheet-commit
+	tclsh scripts/sndr_sweep.tcl $(SWEEP_RUN) --commit $(DATASHEET_COMMIT) --run "$(DATASHEET_RUN)" \
+		--work $(SWEEP_WORK) --output $(DATASHEET_OUTPUT)/sndr_frequency.png

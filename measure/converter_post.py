@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.records import read_codes  # noqa: E402
+from measure.records import read_code_lines, read_codes  # noqa: E402
 from measure.spectrum import missing_codes, sndr_db  # noqa: E402
 
 
@@ -20,6 +20,7 @@ def main(argv=None):
     parser = Parser(description="SNDR and missing codes of the whole-converter run in $SIGNOFF_DIR")
     parser.add_argument("--points", type=int, default=128, help="conversions the record must hold")
     parser.add_argument("--cycles", type=int, default=15, help="input cycles in the record")
+    parser.add_argument("--model", help="model run folder whose sine_117.txt the transistors are compared with")
 
     try:
         args = parser.parse_args(argv)
@@ -32,12 +33,17 @@ def main(argv=None):
             raise ValueError(f"{record}: {codes.size} conversions, expected {args.points}")
         sndr = sndr_db(codes, args.cycles)
         missing = missing_codes(codes)
+        if args.model is not None:
+            model_codes = read_code_lines(Path(args.model) / "sine_117.txt", args.points)
+            gap = abs(sndr_db(model_codes, args.cycles) - sndr)
     except ValueError as error:
         print(f"converter_post: {error}", file=sys.stderr)
         return 1
 
     print(f"sndr_db = {sndr:.3f}")
     print(f"missing_codes = {missing}")
+    if args.model is not None:
+        print(f"model_gap_db = {gap:.3f}")
     return 0
 
 

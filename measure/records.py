@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+CODE = re.compile(r"\d+")
 BIT_TOLERANCE = 0.1  # share of the supply a bit may sit away from its rail
 BITS = 3
 
@@ -12,10 +13,8 @@ class RecordError(ValueError):
     pass
 
 
-def read_codes(path):
+def read_text(path):
     path = Path(path)
-
-    # FILE
     try:
         text = path.read_text(encoding="ascii")
     except FileNotFoundError:
@@ -26,6 +25,12 @@ def read_codes(path):
         raise RecordError(f"{path}: cannot read: {error.strerror}") from None
     if not text.strip():
         raise RecordError(f"{path}: empty record")
+    return text
+
+
+def read_codes(path):
+    path = Path(path)
+    text = read_text(path)
 
     # LINES
     # Each line holds the sampling time and the code bits, LSB first, as shares of the supply.
@@ -62,3 +67,46 @@ def read_codes(path):
         raise RecordError(f"{path}:{line}: time {times[line - 1]:.9e} does not follow {times[line - 2]:.9e}")
 
     return times, np.array(codes, dtype=int)
+
+
+def parse_code(field, where):
+    if not CODE.fullmatch(field):
+        raise RecordError(f"{where}: {field!r} is not a code")
+    code = int(field)
+    if not 0 <= code < 1 << BITS:
+        raise RecordError(f"{where}: code {code} is outside 0..{(1 << BITS) - 1}")
+    return code
+
+
+def read_code_lines(path, points):
+    # One output code a line, in conversion order
+    path = Path(path)
+    codes = []
+    for number, line in enumerate(read_text(path).rstrip("\n").split("\n"), start=1):
+        fields = line.split()
+        if len(fields) != 1:
+            raise RecordError(f"{path}:{number}: expected one code, found {len(fields)} fields")
+        codes.append(parse_code(fields[0], f"{path}:{number}"))
+    if len(codes) != points:
+        raise RecordError(f"{path}: {len(codes)} conversions, expected {points}")
+    return np.array(codes, dtype=int)
+
+
+def read_ramp(path):
+    # Lines of input voltage and code, in ramp order
+    path = Path(path)
+    inputs = []
+    codes = []
+    for number, line in enumerate(read_text(path).rstrip("\n").split("\n"), start=1):
+        where = f"{path}:{number}"
+        fields = line.split()
+        if len(fields) != 2:
+            raise RecordError(f"{where}: expected 2 columns (input_v, code), found {len(fields)}")
+        if not NUMBER.fullmatch(fields[0]):
+            raise RecordError(f"{where}: {fields[0]!r} is not a number")
+        value = float(fields[0])
+        if not np.isfinite(value):
+            raise RecordError(f"{where}: number out of range")
+        inputs.append(value)
+        codes.append(parse_code(fields[1], where))
+    return np.array(inputs), np.array(codes, dtype=int)
