@@ -6,6 +6,8 @@ Doovik settling of the track-and-hold and buffer into seven comparator slices
 vdd vdd 0 {vdd}
 vclock vddclock 0 {vdd}  ; clock driver alone, for its power
 vbuffer vddbuffer 0 {vdd}  ; buffer alone, for its power
+vbias vddbias 0 {vdd}  ; bias alone, for its power
+vslices vddslices 0 {vdd}  ; seven slices, for their power
 
 * REFERENCES
 vtop top 0 0.35
@@ -15,7 +17,7 @@ ltop topfeed vreft 1n
 rbottom bottom bottomfeed 10
 lbottom bottomfeed vrefb 1n
 Xladder vreft vrefb t1 t2 t3 t4 t5 t6 t7 0 ladder
-Xbias vdd 0 t4 t5 vbp vbp vbtrim bias
+Xbias vddbias 0 t4 t5 vbp vbp vbtrim bias
 XCwvbp vbp 0 cparasitic c=50f
 XCwvbt vbtrim 0 cparasitic c=50f
 
@@ -73,13 +75,13 @@ XCwn outn 0 cparasitic c=100f
 
 * COMPARATOR SLICES
 * Converting, trims at code 0.
-Xcmp1 vdd 0 outp outn t1 t7 clk_latch clkb_latch 0 vbp vbtrim 0 0 0 0 0 therm1 comparator
-Xcmp2 vdd 0 outp outn t2 t6 clk_latch clkb_latch 0 vbp vbtrim 0 0 0 0 0 therm2 comparator
-Xcmp3 vdd 0 outp outn t3 t5 clk_latch clkb_latch 0 vbp vbtrim 0 0 0 0 0 therm3 comparator
-Xcmp4 vdd 0 outp outn t4 t4 clk_latch clkb_latch 0 vbp vbtrim 0 0 0 0 0 therm4 comparator
-Xcmp5 vdd 0 outp outn t5 t3 clk_latch clkb_latch 0 vbp vbtrim 0 0 0 0 0 therm5 comparator
-Xcmp6 vdd 0 outp outn t6 t2 clk_latch clkb_latch 0 vbp vbtrim 0 0 0 0 0 therm6 comparator
-Xcmp7 vdd 0 outp outn t7 t1 clk_latch clkb_latch 0 vbp vbtrim 0 0 0 0 0 therm7 comparator
+Xcmp1 vddslices 0 outp outn t1 t7 clk_latch clkb_latch 0 vbp vbtrim 0 0 0 0 0 therm1 comparator
+Xcmp2 vddslices 0 outp outn t2 t6 clk_latch clkb_latch 0 vbp vbtrim 0 0 0 0 0 therm2 comparator
+Xcmp3 vddslices 0 outp outn t3 t5 clk_latch clkb_latch 0 vbp vbtrim 0 0 0 0 0 therm3 comparator
+Xcmp4 vddslices 0 outp outn t4 t4 clk_latch clkb_latch 0 vbp vbtrim 0 0 0 0 0 therm4 comparator
+Xcmp5 vddslices 0 outp outn t5 t3 clk_latch clkb_latch 0 vbp vbtrim 0 0 0 0 0 therm5 comparator
+Xcmp6 vddslices 0 outp outn t6 t2 clk_latch clkb_latch 0 vbp vbtrim 0 0 0 0 0 therm6 comparator
+Xcmp7 vddslices 0 outp outn t7 t1 clk_latch clkb_latch 0 vbp vbtrim 0 0 0 0 0 therm7 comparator
 
 * TRACK BANDWIDTH COPY
 * A second T/H and buffer held in track, vinp at the top of the swing and vinn
@@ -97,7 +99,7 @@ XCacn acoutn 0 cparasitic c=400f
 
 .control
 set num_threads=1
-save clk_th clk_latch outp outn achp vclock#branch vbuffer#branch
+save clk_th clk_latch outp outn achp vclock#branch vbuffer#branch vbias#branch vslices#branch
 let half = vdd / 2
 
 * TRACK BANDWIDTH
@@ -150,8 +152,14 @@ echo "th_to_latch_ps = $&th_to_latch_ps"
 meas tran clock_current avg vclock#branch from=5n to=15n
 meas tran buffer_current avg vbuffer#branch from=5n to=15n
 let clock_mw = -clock_current * vdd * 1000
+meas tran bias_current avg vbias#branch from=5n to=15n
+meas tran slices_current avg vslices#branch from=5n to=15n
 let buffer_mw = -buffer_current * vdd * 1000
+let bias_mw = -bias_current * vdd * 1000
+let slices_mw = -slices_current * vdd * 1000
 echo "clock_mw = $&clock_mw"
 echo "buffer_mw = $&buffer_mw"
+echo "bias_mw = $&bias_mw"
+echo "slices_mw = $&slices_mw"
 .endc
 .end

@@ -36,7 +36,9 @@ foreach ramp 1e-7 1e-5
   save v(vdd) v(t4) v(xbias.x) @n.xbias.xmref.nsg13_lv_pmos[ids]
   let tstop = $ramp + 3e-6
   let tend = tstop - 10e-9
-  tran 1n $&tstop uic
+  * 1 ns steps along the 100 ns ramp and 5 ns along the 10 us one, a hundredth of the 1 us limit
+  let tstep = 1e-9 + 4e-9*($ramp gt 1e-6)
+  tran $&tstep $&tstop uic
   let ibias = -@n.xbias.xmref.nsg13_lv_pmos[ids]
   meas tran vfinal find v(vdd) at=$&tend
   let v95 = 0.95*vfinal
