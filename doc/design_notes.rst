@@ -248,12 +248,26 @@ Full-scale spread over corners (open)
    contact resistance in Rs moved ff_hot by 0.1 % only. The full_scale row stands in the
    pending list with its best figure.
 
-Buffer linearity (open)
+Buffer linearity seen through calibration
    The buffer's INL at the thresholds is 0.047, 0.057 and 0.041 LSB at tt, ss_cold and
    ff_hot (hold bench, design runs), against the plan's 0.02 LSB for T/H and buffer. Each
-   pair device swings by 75 % of its bias (0.15 V of swing on a 0.2 V common mode), and the
-   degeneration is capped by the same Id RL constraint. The model will take the measured
-   transfer (gain, cubic term) at each corner.
+   pair device swings by 75 % of its bias, and the degeneration is capped by the same Id RL
+   constraint. The first model runs showed what it costs: the DNL after calibration was 0.05
+   to 0.13 LSB on three draws each at ss_cold and ff_hot, hardly better than before
+   calibration (``signoff sim`` of the model bench, scratch). With the cubic term of the
+   same parameter file set to zero, the DNL after calibration of ss_cold sample 3 fell from
+   0.125 to 0.042 LSB (model alone, scratch). Calibration trims each comparator against its
+   own taps, so it cannot see the buffer. The held transfer is compressive, with a cubic term
+   of -0.76 to -1.23 /V^2 of the gain over corners and draws (model parameter files).
+
+   We shaped the ladder rather than the buffer. The inner segments are 261 and 253 ohm and
+   the outer ones 236 ohm, with 250 ohm at the ends, so comparators 1 and 7 keep their taps
+   and the others move out by the buffer's compression for a cubic term of -1.0 /V^2. The
+   trim reference sees the longer middle segment, so its output mirror is scaled by 250/261
+   to keep the step. Applied to the stored parameter files of the same draws, the DNL after
+   calibration became 0.01 to 0.07 LSB and the SNDR near Nyquist rose by about 0.3 dB (model
+   alone, scratch). The trim bench at tt then gave a reach of 56.9 mV and a step of 3.87 mV
+   against 58.0 and 3.94 before (``signoff sim``).
 
 A full settling walk is too long for CI
    Walking every hold from a peak to a zero crossing costs 5 CPU-minutes a corner. The error
@@ -331,6 +345,109 @@ Hysteresis of the drawn slice (open)
    on the extracted slice), and the hysteresis row stands in the pending list. The cause of
    the opposite-sign kick at tt is not found yet.
 
+Logic
+-----
+
+One update signal for every trim register
+   The first state machine drove about 120 flip-flops and a clear on every vote counter from
+   one update signal at 1 GHz. A placed estimate in the slow library with the 5 % derate gave
+   -0.55 ns of setup slack and -0.21 ns of reset recovery (yosys and a short OpenROAD
+   placement, scratch). A second version on a one-token ring with registered controls closed
+   to within -0.04 ns in the flow, but kept 183 flip-flops on clk_logic, and the flow put the
+   logic at 18.5 mW (typical library). The calibration now runs on clk_logic divided by four
+   from a two-bit Johnson counter, which parks once cal_done is set, so only the 19
+   flip-flops of the code path and the divider stay on the 1 GHz clock. The flow gives
+   2.11 mW after calibration and 3.75 mW during it (the latter a scratch estimate).
+
+Ones count second stage
+   The 4-input partial count missed 1 ns by 0.35 ns in the placed estimate, and the sum of
+   the two partial counts then missed by 0.04 ns in the flow. The first stage now counts
+   therm[3:0] and therm[6:4], so the second stage is one short add, with the same two-cycle
+   latency. The worst path keeps 20 ps at the slow corner.
+
+Calibration clock in the tree builder
+   With the divided clock's generated clock on an inverter, the tree builder crashed (signal
+   11), because the flow clones clock-tree inverters and loses the instance that carries the
+   clock. The clock now leaves through an AND2 with both inputs tied, placed by name.
+
+Vote samples against the divided clock
+   The divided clock reaches its registers about 1.2 ns after the clk_logic edge at the slow
+   corner, so the capture of therm_q into the vote register missed hold by 0.70 ns and the
+   repair gave up. Any cycle's therm_q is a valid vote, because the search waits about 11
+   cycles against a latency of 3 to 5, so this crossing is bounded by a maximum delay instead
+   of a hold check.
+
+Calibration state unknown under a reset held from time zero
+   Reset straight from rst_n, the calibration's own synchroniser stayed unknown in Icarus
+   (136,641 unknown bits), because an rst_n that starts low makes no edge. It is now released
+   by the clk_logic domain's synchronised reset, with a multicycle for that release.
+
+Outputs unknown before the first clock edge
+   The reset test on the earlier logic printed 15 unknown outputs, because code read xxx
+   from 0 to 4.9 ns while rst_n was already low. The outputs are now gated by rst_n, so they
+   read zero (every trim at mid-code) as soon as rst_n is low, with no clock edge needed.
+
+Flow: pins beside the supply via stack
+   With pins on the left and right edges, clk_logic on Metal3 sat against the VDD via stack at
+   the die edge, and one spacing violation took 19 router iterations to clear. Pins are now on
+   the top and bottom edges.
+
+Flow: a clock tree of one level
+   With 100 um buffer spacing on a 233 um die at 30 % utilisation, the root buffer drove 32
+   leaf buffers itself, with 0.5 ns of slew and 0.54 ns of skew. At 70 um spacing and 55 %
+   utilisation the tree has three to four levels and about 0.06 ns of skew.
+
+Flow: port budgets against the tree latency
+   Counted from the clk_logic port, the outputs lost the whole 0.5 ns of tree latency and
+   missed by 0.45 ns. They are now constrained from the registers' mean clock arrival, with
+   the constraints read again after the tree is built.
+
+Flow: therm hold against the tree
+   At the slow corner the tree's latency is longer than the 0.30 ns a decision stays on
+   therm after the edge, and therm missed hold by up to 0.41 ns. The stock repair offered
+   only the longest delay cell, which broke setup, and inserted nothing. After the tree the
+   flow now tries each pair of port buffer and delay cell and keeps the one that leaves the
+   most slack on the worse of setup and hold at both corners. ``insert_buffer`` without a
+   buffer name crashes this OpenROAD, so the script always names it.
+
+Model
+-----
+
+Seven drawn slices in one operating point
+   The first parameter deck ran an operating point for each state (calibration at code 0,
+   then each trim bit alone), and each took 13 to 15 s at tt with seven drawn slices, 3.5
+   CPU-minutes for the deck (scratch run). A fresh operating point of about 3,000 PSP devices
+   costs 200 to 400 Newton iterations. One DC sweep of an index that moves the input, cal_en
+   and the trim bits now visits every state from one operating point, and KLU halves the
+   cost of an iteration. The iterations then went to the trim bits: set in quarter-supply
+   steps, a bit cost up to 140 iterations a step at ss_cold with mismatch, 2,184 iterations
+   for the deck (scratch run, ss_cold sample 17). The deck now sets only the sign bit, in
+   twelve steps, and takes the step from it, since every code moves the threshold by the same
+   step by design. It needs 506 iterations at tt and 721 at ss_cold (scratch runs). A
+   separate deck for each slice was cheaper still but was dropped: the kit draws mismatch in
+   netlist order, so every slice deck would have repeated one draw.
+
+Transfer in track and in hold
+   In track the buffer's DC transfer reads a gain of 1.065 and a cubic term of -0.91 /V^2
+   at tt (scratch DC sweep), while the full-scale gain in hold is near 0.97. Charge
+   injection and the hold capacitors' sharing shape the held value, so the model takes its
+   transfer from six held levels (+-0.15, +-0.225 and +-0.3 V) read at the end of hold.
+
+Offsets from DC are smaller than the transient offsets
+   The model's slice offsets are DC offsets of the preamplifier and the master's input stage
+   with the master transparent. Their spread is about 3 mV sigma (model parameter files,
+   ss_cold and ff_hot), against 7.1 to 8.2 mV for the offset row, which decides in
+   transient. The latch pair's own offset and the kick of each decision are not in the DC
+   figure. After calibration this matters little, because the search removes whatever
+   offset a slice has, but the model's figures before calibration are optimistic.
+
+Metastable window
+   The model treats a decision as a coin toss below an overdrive that it derives from the
+   latch time constant (96 to 105 ps on the drawn slice) and the time left between the
+   master reaching 200 mV and the latch releasing, about 0.5 mV at tt. The regeneration row
+   gives 0.055 mV for the same slice, because the real slice still delivers a late decision
+   to the flip-flop. The model's window is therefore pessimistic, and it is kept so.
+
 Benches
 -------
 
@@ -407,3 +524,16 @@ Spectrum plot without a known answer
    117.1875 MHz and 0 dBFS, a half-amplitude tone at -6.02 dBFS), and the plot refuses a
    record of the wrong length. ``make sine`` now ends with the status of its sign-off run.
 
+Start-up bench on seven drawn slices
+   The start-up bench took 24 minutes a corner in CI, because it stepped 13 us of the 10 us
+   ramp at 1 ns with seven drawn slices as the bias load. The 10 us ramp now runs at 5 ns
+   steps, a two-hundredth of the row's limit, and the 100 ns ramp stays at 1 ns. The figure at
+   tt stayed at 0.0255 us, and the run took 9.5 minutes on a loaded machine (``signoff sim``).
+
+A planted fault the model could not see
+   The first circuit fault planted for a model row left half of the sign bit's sixteen trim
+   units as dummies. It was not caught: the missing units move every slice's code-0 threshold
+   by -13 to -17 mV, and the search then lands on positive codes, which still span the
+   offsets. The DNL after calibration stayed at 0.05 and 0.09 LSB (model bench, two draws at
+   tt, scratch). A ladder segment drawn at twice its length is a slip that calibration cannot
+   correct, and it gave a DNL of 0.31 LSB at tt (model bench, nominal, scratch).

@@ -58,7 +58,9 @@ First review
      - Threshold-error terms add to 0.177 LSB, over the 0.15 LSB limit.
      - serious
      - Budget rebuilt to 0.143 LSB with a step of at most 4 mV.
-     - not covered yet: the dnl and inl rows need the model.
+     - dnl and inl rows on the model, 40 draws at every corner. The buffer's compression
+       alone took about 0.06 LSB of the budget, so the ladder is shaped against it (design
+       notes, Buffer linearity seen through calibration).
    * - R6
      - Signal on one pair and reference on the other saturates the outer comparators'
        preamplifiers.
@@ -72,24 +74,29 @@ First review
      - serious
      - 2 kohm ladder (1 % loss), full scale centred 2 % high.
      - codes and converter benches feed the ladder through 10 ohm and 1 nH at each end;
-       the ladder reads 2.0 kohm at tt. The model row is not covered yet.
+       the ladder reads 2.0 kohm at tt. sndr_nyquist row on the model with the same feeds.
    * - R8
      - Calibration ran on a bias that had not started.
      - serious
      - The state machine waits 1024 cycles after reset release; start-up is checked with
        100 ns and 10 us ramps.
-     - startup row (both ramps). The logic bench and cal_cycles row are not covered yet.
+     - startup row (both ramps); the logic bench checks that cal_en rises only after 1024
+       clk_logic cycles; cal_cycles row on the model, 40 draws at every corner.
    * - R9
      - A one-cycle 7-input ones count misses 1 ns in the slow library.
      - moderate
      - Two-stage ones count on one edge of clk_logic.
-     - The RTL has the two-stage count. The flow's slack rows are not covered yet.
+     - setup_slack and hold_slack rows from the stock flow at the slow and fast corners with
+       the 5 % derate. The calibration runs on clk_logic divided by four, which also stops
+       after calibration.
    * - R10
      - CI time of 400 to 680 CPU-minutes.
      - serious
      - Model runs from DC sweeps; a CPU budget a bench; CI within 45 minutes.
      - CI time per bench is written in each landing's notes. The first whole sign-off
-       took 24 minutes on 8 cores (159 CPU-minutes).
+       took 24 minutes on 8 cores (159 CPU-minutes). With the drawn slice in every bench and
+       the model's 120 draws, CI takes longer than the plan's 45 minutes; the project lists
+       it in signoff/pending.
    * - R11
      - Buffer load of 600 fF on 133 ohm leaves a 1.2x bandwidth margin.
      - moderate
@@ -156,7 +163,8 @@ configuration of the converter and run at every corner unless the row says other
        hysteresis bench on the extracted slice. The design target of 0.5 mV is missed at
        ss_cold (1.22 mV on the schematic before the preamplifier reset of S1). On the
        extracted slice the row itself is missed at tt (1.97 mV) and stands in
-       signoff/pending; see the design notes.
+       signoff/pending; see the design notes. The model bench measures comparator 7's
+       hysteresis at every corner and draw, and the model applies it to every decision.
    * - C2
      - Slow regeneration: the smallest overdrive that reaches the logic in time is 5.6 to
        6 mV, and a band of about 0.08 LSB around every threshold is decided late.
@@ -166,6 +174,8 @@ configuration of the converter and run at every corner unless the row says other
      - regeneration row (max 1 mV), regeneration bench on the extracted slice, which also
        prints the latch time constant and the setup margin at the flip-flop for 1 mV and
        10 mV of overdrive. It prints no hold margin; S9 below gives one from a scratch run.
+       The model bench measures the latch time constant at every corner and draw, and the
+       model treats smaller overdrives as unresolved.
    * - C3
      - Master, slave and output tails in triode at every corner; vbp ripples 7 to 12 mV.
      - serious
@@ -186,8 +196,9 @@ configuration of the converter and run at every corner unless the row says other
      - Full-scale gain in hold 0.94, 0.975 and 0.863, so the input-referred full scale is up
        to 16 % high at ff_hot; buffer INL 0.045 to 0.05 LSB.
      - serious
-     - C4 fixed first; degeneration and Cs resized. The buffer's DC transfer (gain, cubic
-       term, INL) is printed at every corner for the model.
+     - C4 fixed first; degeneration and Cs resized. The buffer's held transfer (gain, cubic
+       term) is measured for the model at every corner and draw, and the ladder is shaped
+       against its compression.
      - full_scale row (-1 % to +4 %), hold bench. Not met at ff_hot (+4.85 % on the
        schematic, +5.05 % in the sign-off run with the extracted slices) or at three
        crossings; the analysis and three attempts are in the design
@@ -240,7 +251,9 @@ configuration of the converter and run at every corner unless the row says other
      - moderate
      - The shift is measured per comparator at every corner, as a common-mode part and with
        kickback at the decision.
-     - shift bench (printed figures, no row yet); the model that takes them is not built.
+     - shift bench (printed figures); the model takes each slice's calibration and
+       conversion thresholds from one DC sweep at every corner and draw, so the shift is in
+       every model row. The kickback part at the decision is in the shift bench only.
    * - C13
      - The spectrum plot has no known-answer test, plots a 100-line record, and ``make
        sine`` drops its run's exit status.
@@ -250,8 +263,10 @@ configuration of the converter and run at every corner unless the row says other
    * - C14
      - Code outputs are unknown from time zero to the first clock edge under reset.
      - moderate
-     - Not fixed yet.
-     - not covered yet: the reset test belongs with the calibration logic.
+     - Every output is gated by rst_n, so it reads zero as soon as rst_n is low, with no
+       clock edge.
+     - reset_unknowns row (Icarus reset test, which printed 15 unknown outputs on the
+       earlier logic).
 
 Review of the changed slice
 ---------------------------
