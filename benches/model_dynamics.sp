@@ -108,24 +108,39 @@ end
 
 * HYSTERESIS AND REGENERATION
 * The master is read 10 ps before clk_latch rises in the cycles that follow a high
-* decision (2), a low one (4), and the +3 mV input after a low one (6), and 30 ps
-* and 90 ps after it rises, while it still grows as exp(t/tau). The slice's
-* threshold in transient lies some millivolts from its DC one, so the driver
-* picks the cycle whose growth it can read.
+* decision (2), a low one (4), and the +3 mV input after a low one (6). While the
+* latch is closed the master grows as exp(t/tau) once the clock edge's kick of a
+* few millivolts has passed, and tau comes from the time it takes to grow from 50
+* to 150 mV. The crossings are found on the vectors, interpolated between points,
+* because a cycle that starts above 50 mV or never reaches 150 mV must not void the
+* run. The driver picks the cycles it can read.
+let am = abs(m)
 foreach cycle 2 4 6
   meas tran decide when v(ck)=$&half rise=$cycle
+  meas tran release when v(ck)=$&half fall=1 td=$&decide
   let read = decide - 10p
-  let early = decide + 30p
-  let late = decide + 90p
   meas tran master find m at=$&read
-  meas tran master_early find m at=$&early
-  meas tran master_late find m at=$&late
   echo "master_{$cycle} = $&master"
-  echo "early_{$cycle} = $&master_early"
-  echo "late_{$cycle} = $&master_late"
+  let open = (time gt decide) * (time lt release)
+  let later = time gt decide
+  let first = length(time) - floor(mean(later) * length(later) + 0.5)
+  foreach level 50 150
+    let threshold = $level * 1e-3
+    let low = open * (am lt threshold)
+    let below = floor(mean(low) * length(low) + 0.5)
+    let after = first + below
+    let crossing = 1
+    if after lt length(time)
+      if am[after] ge threshold
+        let before = after - 1
+        let crossing = time[before] + (threshold - am[before]) * (time[after] - time[before]) / (am[after] - am[before])
+      end
+    end
+    echo "grow{$level}_{$cycle} = $&crossing"
+  end
+  let open_time = release - decide
+  echo "open_time_{$cycle} = $&open_time"
+  echo "decide_{$cycle} = $&decide"
 end
-meas tran release when v(ck)=$&half fall=1 td=$&decide
-let open_time = release - decide
-echo "open_time = $&open_time"
 .endc
 .end

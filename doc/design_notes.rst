@@ -441,12 +441,28 @@ Offsets from DC are smaller than the transient offsets
    figure. After calibration this matters little, because the search removes whatever
    offset a slice has, but the model's figures before calibration are optimistic.
 
+Latch time constant read in the clock edge's kick
+   The model bench first took the latch time constant from the master growing from 20 to
+   100 mV after the latch closed. On 17 of 80 draws at ss_cold and ff_hot the master already
+   started above 20 mV, because a slice's threshold in transient lies some millivolts from
+   its DC one, and the measure voided the run (``signoff sim``, scratch). Reading the growth
+   at fixed times 30 and 90 ps after the edge read the edge's kick of a few millivolts
+   instead, 28 ps on one draw. In the first clean-clone sign-off of the model, 4 of 120 draws
+   gave no reading and two gave 201 and 277 ps. Those two widened the metastable window to 5
+   and 9 mV, and their DNL after calibration read 0.168 and 0.176 LSB (tt samples 33 and
+   11). The crossings of 50 and 150 mV are now found on the vectors and interpolated, the
+   cycle that starts nearest zero gives the time constant, and a draw whose cycles all start
+   out of range is run once more with the input moved by the error that its cycles show.
+   The six draws gave 96 to 106 ps and a DNL after calibration of 0.036 to 0.068 LSB (model
+   bench on the stored netlists of that run, scratch).
+
 Metastable window
    The model treats a decision as a coin toss below an overdrive that it derives from the
-   latch time constant (96 to 105 ps on the drawn slice) and the time left between the
-   master reaching 200 mV and the latch releasing, about 0.5 mV at tt. The regeneration row
-   gives 0.055 mV for the same slice, because the real slice still delivers a late decision
-   to the flip-flop. The model's window is therefore pessimistic, and it is kept so.
+   latch time constant (about 100 ps on the drawn slice) and the time the latch stays
+   closed: the overdrive whose master value would just reach 200 mV when the latch opens
+   again, 0.4 to 0.8 mV. The regeneration row gives 0.055 mV at tt for the same slice,
+   because the real slice still delivers a late decision to the flip-flop. The model's
+   window is therefore pessimistic, and it is kept so.
 
 Benches
 -------

@@ -73,8 +73,10 @@ dict set thresholds tap_4 0.0
 
 set offset7 [expr {[dict get $thresholds crossing_7] - [dict get $thresholds tap_7]}]
 set dynamics [simulate dynamics model_dynamics.sp [list offset7 [format %.6f $offset7]]]
-need $dynamics {track_f3db buffer_f3db master_noise held_1 held_2 held_3 held_4 held_5 held_6
-    master_2 master_4 master_6 early_2 early_4 early_6 late_2 late_4 late_6 open_time}
+set dynamic_keys {track_f3db buffer_f3db master_noise held_1 held_2 held_3 held_4 held_5 held_6
+    master_2 master_4 master_6 grow50_2 grow50_4 grow50_6 grow150_2 grow150_4 grow150_6
+    open_time_2 open_time_4 open_time_6}
+need $dynamics $dynamic_keys
 
 # PARAMETERS
 proc value {figures key} { return [dict get $figures $key] }
@@ -129,22 +131,39 @@ set gain [expr {([value $dynamics master_6] - [value $dynamics master_4]) / 3.0}
 if {$gain <= 0} { fail "comparator 7's master gain at regeneration reads $gain V/mV" }
 set hysteresis [expr {-([value $dynamics master_2] - [value $dynamics master_4]) / $gain}]
 
-# Regeneration: between 30 ps and 90 ps after the latch closes the master grows
-# as exp(t/tau). The clock edge kicks the master by about a millivolt first, so
-# tau comes from the cycle with the largest master at 30 ps that keeps its sign
-# and stays under 150 mV. An overdrive whose master value reaches 200 mV exactly
-# when the latch opens again is the smallest that resolves.
-set tau 0
-set best 0.005
-foreach cycle {2 4 6} {
-    set early [value $dynamics early_$cycle]
-    set late [value $dynamics late_$cycle]
-    if {$early * $late <= 0 || abs($late) >= 0.15 || abs($late) <= abs($early) || abs($early) < $best} continue
-    set best [expr {abs($early)}]
-    set tau [expr {60e-12 / log(abs($late) / abs($early))}]
+# Regeneration: the master grows from 50 to 150 mV in ln 3 time constants. Of the
+# cycles that start under 40 mV and reach 150 mV before the latch opens, the one
+# that starts nearest zero gives tau. An overdrive whose master value reaches
+# 200 mV exactly when the latch opens again is the smallest that resolves.
+proc latch_tau {dynamics} {
+    set tau 0
+    set best 0.04
+    foreach cycle {2 4 6} {
+        set start [expr {abs([value $dynamics master_$cycle])}]
+        set from [value $dynamics grow50_$cycle]
+        set to [value $dynamics grow150_$cycle]
+        if {$from >= 1 || $to >= 1 || $to <= $from || $start >= $best} continue
+        set best $start
+        set tau [expr {($to - $from) / log(3.0)}]
+    }
+    return $tau
+}
+set tau [latch_tau $dynamics]
+
+# A slice whose threshold in transient lies far from its DC one starts every cycle
+# too far out to read. Its run is repeated once with the input moved by the error
+# that cycles 2 and 4 show.
+if {$tau <= 0} {
+    set error [expr {-([value $dynamics master_2] + [value $dynamics master_4]) / 2.0 / $gain / 1000.0}]
+    set dynamics [simulate dynamics model_dynamics.sp [list offset7 [format %.6f [expr {$offset7 + $error}]]]]
+    need $dynamics $dynamic_keys
+    set gain [expr {([value $dynamics master_6] - [value $dynamics master_4]) / 3.0}]
+    if {$gain <= 0} { fail "comparator 7's master gain at regeneration reads $gain V/mV" }
+    set hysteresis [expr {-([value $dynamics master_2] - [value $dynamics master_4]) / $gain}]
+    set tau [latch_tau $dynamics]
 }
 if {$tau <= 0} { fail "no cycle of comparator 7 gave a latch time constant" }
-set metastable [expr {0.2 / $gain * exp(-[value $dynamics open_time] / $tau)}]
+set metastable [expr {0.2 / $gain * exp(-[value $dynamics open_time_6] / $tau)}]
 
 set noise [expr {[value $dynamics master_noise] / [value $thresholds slope_7]}]
 
