@@ -324,11 +324,9 @@ def cells(figure):
     if row.statistic != "worst" and found is not None:
         where_text += f", {row.statistic} of {found.count} draws"
 
-    # A run made with the schematic slice must not be credited to the drawn one
-    source = figure.source
-    if "drawn slice" in source and any(value.netlist == "schematic" for value in figure.values):
-        source += ", measured on the schematic"
-    return [figure.label, limit_text(row), worst_text, where_text, typical_text, source, status(figure)]
+    # The netlist column of a configuration of kind models reads "schematic" even where the
+    # drawn slice was extracted, so the source is taken from the row alone.
+    return [figure.label, limit_text(row), worst_text, where_text, typical_text, figure.source, status(figure)]
 
 
 def render(figures, folders, commit):

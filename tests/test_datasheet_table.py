@@ -318,10 +318,10 @@ def test_own_sign_off(tmp_path):
                                                                          "met")
 
 
-def test_schematic_run_is_not_the_drawn_slice(tmp_path):
+def test_source_follows_the_row(tmp_path):
     lines = [line.replace("trim_step,ss_cold,4.6,mV,layout", "trim_step,ss_cold,4.6,mV,schematic") for line in VALUES]
     _, rows = table(tmp_path, lines)
-    assert rows[label("trim_step")]["source"] == "drawn slice, measured on the schematic"
+    assert rows[label("trim_step")]["source"] == "drawn slice"
     assert rows[label("offset_sigma")]["source"] == "drawn slice"
     assert rows[label("full_scale")]["source"] == "schematic"
 

@@ -1,0 +1,291 @@
+Doovik datasheet
+================
+
+Doovik is a 3-bit flash ADC hard macro that converts at 1 GS/s on IHP SG13G2. It is meant
+for the receive channel of a wearable impulse-radar patch, and it is built from sg13_lv MOS,
+rppd resistors and cap_cmim capacitors only. The seven comparators carry a 5-bit signed trim
+DAC each, and the logic sets every trim at start-up by a binary search against the
+comparator's own ladder taps, so the converter needs no trim data from outside.
+
+Unless a figure says otherwise it comes from the runs named in `Figures`_, at the three
+locked corners: tt (1.20 V, 27 C), ss_cold (ss devices, wcs passives, 1.14 V, -20 C) and
+ff_hot (ff devices, bcs passives, 1.26 V, 85 C).
+
+Architecture
+------------
+
+::
+
+              clk ──► clock driver ──► clk_th, clk_latch, clkb_latch, clk_logic
+                                            │
+   vinp, vinn ──► T/H ──► buffer ──► outp, outn ──► 7 comparator slices ──► therm[6:0] ──► logic ──► code[2:0]
+                                                      ▲      ▲                              (ones count,
+   vreft ──► ladder (2 kohm, shaped) ──► t1 .. t7 ────┘      │ vbp, vbtrim                   calibration)
+   vrefb ──►        t4, t5 ──► bias (OTA, V(t4)/R_ref, trim reference)                        │
+                                        cal_en, trim[34:0] ◄──────────────────────────────────┘
+
+* The track-and-hold is an NMOS switch with cross-coupled dummies and cap_cmim hold
+  capacitors. The buffer is a degenerated PMOS pair with rppd loads and a cap_cmim
+  pole-zero. Input, buffer output and ladder all sit at a 0.20 V common mode.
+* Comparator k compares vinp with t_k and vinn with t_(8-k) in a preamplifier of two PMOS
+  pairs, then decides in a CML master latch, a slave latch and a CML-to-CMOS stage. With
+  cal_en high a mux puts the slice's own taps on both inputs.
+* Every tail current is a copy of V(t4)/R_ref from an OTA loop, and every load is rppd, so
+  common modes and swings are resistor ratios times the ladder voltage.
+* The trim unit is the output difference of a replica preamplifier pair across the ladder's
+  middle segment, so the input-referred trim step is a share of a ladder segment at every
+  corner (3.7 to 4.3 mV).
+* The ladder's inner segments are longer than its outer ones, so that the thresholds lie
+  evenly at the converter input behind the buffer's compression.
+* The logic counts the ones of the thermometer code in two registered stages. The
+  calibration runs on clk_logic divided by four, and that clock stops once calibration is
+  done.
+
+The comparator slice is drawn (5583 um2) and every figure of a bench that holds a
+comparator comes from the extracted slice. The other blocks are schematics with estimated
+wire loads.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - vinp, vinn
+     - in
+     - differential input, 0.20 V common mode, 600 mV peak-to-peak differential full scale
+   * - vreft, vrefb
+     - in
+     - ladder ends, 0.35 V and 0.05 V, through at most 10 ohm and 1 nH
+   * - clk
+     - in
+     - 1 GHz CMOS clock, high in track; a sample is taken at each falling edge
+   * - rst_n
+     - in
+     - asynchronous reset, active low; calibration starts on its release
+   * - code[2:0]
+     - out
+     - output code, offset binary, two clk_logic cycles after capture
+   * - cal_done
+     - out
+     - high once every trim is set, until the next reset
+   * - trim[34:0]
+     - out
+     - seven 5-bit two's complement trim codes, comparator 1 in bits 4:0; raising a code
+       raises that comparator's threshold by one step
+   * - vdd, vss
+     - supply
+     - 1.14 V to 1.26 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Value
+     - Note
+   * - Supply
+     - 1.14 V to 1.26 V
+     -
+   * - Temperature
+     - -20 C to 85 C
+     -
+   * - Input common mode
+     - 0.20 V
+     - also the buffer output and the ladder midpoint
+   * - Full scale
+     - 600 mV peak-to-peak differential
+     - 1 LSB is 75 mV
+   * - Input-referred full scale of T/H and buffer
+     - 609, 595 and 630 mV peak-to-peak differential at tt, ss_cold and ff_hot
+     - hold bench (+1.53, -0.78 and +5.05 %); the specification allows -1 % to +4 %, see
+       `Open items`_
+   * - Sampling rate
+     - 1 GS/s
+     - the model also converts at 1.25 GS/s
+
+Calibration
+-----------
+
+After rst_n is released the logic waits 1024 clk_logic cycles, so that the bias has started
+under every supply ramp (the start-up row allows it 1 us). It then raises cal_en, and every
+comparator sees its own taps. The seven trims are searched in parallel, most significant
+bit first, starting from code 0. The search runs on clk_logic divided by four. Each step
+drops the first two samples after the trim changes, eight clk_logic cycles that cover the
+three cycles from a trim change to the therm bit in the logic's capture register, and then
+counts 15 decisions of each comparator. A majority of ones means the threshold is still too low, so the bit on trial is
+kept. After the fifth step cal_en falls, cal_done rises and the calibration clock stops. The cycle
+counts are those of the logic bench, which checks them on every case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Phase
+     - clk_logic cycles
+     - Ends at cycle
+   * - Reset synchronisers and bias wait, then cal_en rises
+     - 1032
+     - 1032
+   * - Five search steps of 19 calibration-clock cycles, then cal_done rises
+     - 380
+     - 1412
+   * - Specification limit
+     -
+     - 4096
+
+We took 15 votes for the comparator's noise, estimated from .noise at 0.33 to 0.49 mV rms
+(model bench). With a trim step of 3.6 to 4.3 mV, noise alone leaves a vote wrong only
+within about a tenth of a step of the threshold. The slice's hysteresis (0.24 to 2.4 mV in
+the model bench, the threshold rising after a high decision) makes decisions near the
+threshold alternate rather than repeat, and no number of votes removes it, so the search
+ends within one code of the best one.
+
+While rst_n is low every output reads zero (trim at mid-code, code 0, cal_en and cal_done
+low), from the moment it goes low and with no clock edge needed. A reset during calibration
+restarts it.
+
+Figures
+-------
+
+The table is generated by ``measure/datasheet_table.py`` (``make datasheet``). Every row
+except the model's comes from the sign-off of commit ea9debf, ``.ci/run`` on a clean clone
+with an empty HOME on 2026-12-21. The model rows come from ``signoff sim`` of the model bench
+at every corner with 40 draws on commit 3f429b5, which fixed the model bench's reading of
+the latch time constant after that sign-off (design notes, Latch time constant read in the
+clock edge's kick). Worst is over the corners and draws, typical is tt (the median of the
+draws for rows with draws). "Drawn slice" means the extracted layout of the comparator.
+
+.. include:: datasheet_figures.rst
+
+Power
+-----
+
+Power at tt and 1 GS/s. The analog blocks are from the settling bench of the same sign-off
+(each block on its own supply source), and the total from the converter bench, which adds
+the ladder and reference currents. The logic is the flow's estimate in the typical library
+with therm activity 0.7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Block
+     - Power
+     - Source
+   * - Clock driver
+     - 2.61 mW
+     - settling bench
+   * - Bias, with the trim reference
+     - 1.20 mW
+     - settling bench
+   * - Buffer
+     - 3.36 mW
+     - settling bench
+   * - Seven comparator slices
+     - 11.70 mW
+     - settling bench, drawn slices
+   * - Ladder and references
+     - 0.23 mW
+     - converter total less the blocks above
+   * - Analog total
+     - 19.09 mW
+     - converter bench (the power row)
+   * - Logic after calibration
+     - 2.11 mW
+     - OpenROAD flow, calibration clock stopped
+   * - Total
+     - 21.2 mW
+     - against 26 mW
+
+During calibration the logic takes about 3.75 mW (flow estimate with the calibration clock
+running, a scratch run). The power row on transistors excludes the logic, which the
+converter bench runs as RTL.
+
+Comparator noise
+----------------
+
+ngspice has no periodic noise analysis, so the comparator noise is an estimate. The model
+bench runs .noise on comparator 7 with its master transparent at its threshold, integrates
+the noise at the master output from 1 MHz to 100 GHz and refers it to the input by the DC
+slope. It reads 0.33 to 0.49 mV rms over the corners and draws, and the model adds it to
+every decision as a seeded Gaussian.
+
+The model
+---------
+
+``model/adc_model.sv`` is a real-number model of the analog core with the same pins as the
+transistors (clk, cal_en, trim in; clk_logic, therm out), so the same RTL calibrates both. For
+each corner and mismatch draw the model bench first simulates the blocks with the drawn
+slice, then runs the model under the calibration logic in Icarus.
+
+* Track: the hold node follows the input with the measured track bandwidth while clk is
+  high (equation 3 of the reference paper sets the minimum).
+* Buffer: the output follows the held value's DC transfer (offset, gain and cubic term, from
+  six held levels read at the end of hold) with the measured buffer bandwidth (equation 11).
+* Thresholds: each slice's conversion threshold and calibration threshold from one DC sweep
+  of the seven drawn slices, so the shift between calibration and conversion is in the
+  model slice by slice.
+* Trim: each slice's step from its sign bit.
+* Decisions: comparator 7's hysteresis, a seeded noise from .noise, and a coin toss below a
+  metastable overdrive derived from the latch time constant.
+
+The model's offsets are DC offsets with the master transparent. Their spread is about half
+the offset row's, because the latch pair's own offset and the kick of each decision are not in
+them, so the model's figures before calibration are optimistic. Its metastable window is
+wider than the regeneration row's figure, so its figures after calibration are, if anything,
+pessimistic there.
+
+Curves
+------
+
+.. image:: spectrum_nyquist.png
+
+Output spectrum of the model near Nyquist after calibration (496.09375 MHz, 256 points).
+
+.. image:: linearity.png
+
+DNL and INL before and after calibration, from a ramp in 0.01 LSB steps.
+
+.. image:: sndr_frequency.png
+
+SNDR against input frequency after calibration, from ``make sndr-sweep`` outside CI.
+
+.. image:: trim_transfer.png
+
+Threshold shift against trim code of comparators 1, 4 and 7 on the extracted slice.
+
+.. image:: layout_comparator.png
+
+The drawn comparator slice.
+
+Open items
+----------
+
+These stand in ``signoff/pending`` with their best figures.
+
+* Input-referred full scale of T/H and buffer: +5.05 % at ff_hot against -1 % to +4 %. The
+  gain spreads with Id/gm over temperature, and three recorded attempts did not close it.
+* Comparator hysteresis on the drawn slice: 1.92 mV at tt and 2.53 mV at ff_hot against
+  1.5 mV (0.47 mV at ss_cold). Calibration and the model carry it, and the model rows are
+  met with it.
+* Saturation margin of the slice: the master input pair is in triode in hold, and on the
+  drawn slice the bench also counts devices while they switch (-134 to -237 mV).
+* CI time: the whole sign-off takes about 96 minutes on 8 cores against the specification's
+  aim of 30 minutes, set by the converter bench on the drawn slices (about 51 minutes a
+  corner).
+
+Stretch rows that are printed and missed: the comparator's memory of a full-scale sample
+(4.1 mV at ss_cold against 0.5 mV). The SFDR near Nyquist (24.25 dBc worst) and the SNDR at
+1.25 GS/s (19.12 dB worst) are met.
+
+The crossings of the specification's ranges (slow and cold, fast and hot at low supply) were
+run on the drawn slice for the codes, calibration-mux and trim benches before the ladder was
+shaped, and have not been run again since (doc/crossings.rst).

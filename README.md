@@ -10,10 +10,10 @@ resistors and cap_cmim capacitors only.
             clk ──► clock driver ──► clk_th, clk_latch, clkb_latch, clk_logic
                                           │
  vinp, vinn ──► T/H ──► buffer ──► outp, outn ──► 7 comparator slices ──► therm1..7 ──► logic ──► code[2:0]
-                                                    ▲      ▲                             (reset sync,
- vreft ──► ladder (8 x 250 ohm) ──► t1 .. t7 ───────┘      │ vbp, vbtrim                  ones count,
- vrefb ──►         t4, t5 ──► bias (OTA, V(t4)/R_ref, trim reference)                     registers)
-                                     cal_en, trim[34:0] ──► slices
+                                                    ▲      ▲                             (ones count,
+ vreft ──► ladder (2 kohm, shaped) ──► t1 .. t7 ────┘      │ vbp, vbtrim                  calibration)
+ vrefb ──►         t4, t5 ──► bias (OTA, V(t4)/R_ref, trim reference)                        │
+                                     cal_en, trim[34:0] ◄────────────────────────────────────┘
 ```
 
 Each slice has a calibration input mux, a preamplifier of two PMOS pairs (vinp against
@@ -24,6 +24,15 @@ equal units. Every tail current is a local copy of V(t4)/R_ref and every load is
 every common mode is a resistor ratio times the ladder. clk_logic is a buffered copy of
 clk_latch, and the logic captures therm in flip-flops on its rising edge before it counts.
 
+At start-up the logic waits 1024 clk_logic cycles for the bias, ties every comparator to its
+own taps and sets all seven trims by a binary search, each step decided by a majority of 15
+decisions. It runs on clk_logic divided by four, and that clock stops once cal_done is set.
+A real-number SystemVerilog model of the analog core (`model/adc_model.sv`) has the same
+calibration pins, so the same RTL calibrates it. The model bench takes its parameters from
+block simulations of the same corner and mismatch draw, with the drawn slice, and judges
+SNDR, DNL and INL after calibration over 40 draws at every corner. The datasheet is
+`doc/datasheet.rst`.
+
 The slice is drawn in KLayout Python (`layout/comparator.py`, `make layout` writes
 `build/layout/comparator.gds`). It is extracted with capacitance and stands in every bench
 that holds a comparator; the other blocks are simulated as schematics with estimated wire
@@ -33,58 +42,64 @@ loads.
 
 ## Results
 
-Figures from the sign-off run of commit 5014a44, `signoff run signoff/doovik.toml` as `.ci/run`
-calls it on a clean clone on 2026-12-21 (report in `build/signoff/doovik/`). The run of b75c637,
-with the earlier calibration-mux bench, gave the same figures. Every bench that
-holds a comparator simulates the drawn slice, extracted with capacitance. The T/H, buffer,
-ladder, bias and clock driver are schematics with estimated wire loads. Rows marked pending
-are in `signoff/pending` with their reasons.
+Figures from the sign-off of commit ea9debf, `.ci/run` on a clean clone with an empty HOME on
+2026-12-21 (96 minutes on 8 cores), except the model rows, which come from `signoff sim` of
+the model bench with 40 draws at every corner on commit 3f429b5. That commit fixed the model
+bench's reading of the latch time constant, which had left 4 of the sign-off's 120 draws
+without a value. Every bench that holds a comparator simulates the drawn slice, extracted
+with capacitance. The T/H, buffer, ladder, bias and clock driver are schematics with
+estimated wire loads. The datasheet (`doc/datasheet.rst`) has every row with its source;
+rows marked pending are in `signoff/pending` with their reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
+| SNDR near Nyquist after calibration, worst of 40 draws (model) | >= 17 dB | 19.19 dB | 18.99 dB | 19.38 dB |
+| DNL after calibration, worst of 40 draws (model) | <= 0.15 LSB | 0.085 LSB | 0.058 LSB | 0.101 LSB |
+| INL after calibration, worst of 40 draws (model) | <= 0.15 LSB | 0.085 LSB | 0.058 LSB | 0.083 LSB |
+| DNL before calibration, worst of 40 draws (model) | printed | 0.157 LSB | 0.152 LSB | 0.190 LSB |
+| Calibration time from reset release (model and logic) | <= 4096 cycles | 1413 | 1413 | 1413 |
+| SFDR near Nyquist, worst of 40 draws (model) | >= 24 dBc, stretch | 25.23 dBc | 24.25 dBc | 26.13 dBc |
+| SNDR near Nyquist at 1.25 GS/s, worst of 40 draws (model) | >= 16 dB, stretch | 19.21 dB | 19.12 dB | 19.30 dB |
+| Model SNDR against transistors at 117 MHz | <= 1.5 dB | 0.04 dB | 0.57 dB | 0.06 dB |
 | Wrong codes at code centres (function_tt) | 0 | 0 | | |
-| SNDR, 117.1875 MHz, 128 conversions, trims at mid-code | >= 15 dB | 19.10 dB | 18.39 dB | 19.55 dB |
+| SNDR, 117.1875 MHz, 128 conversions, trims at mid-code | >= 15 dB | 19.18 dB | 18.49 dB | 19.63 dB |
 | Missing codes in the same record | 0 | 0 | 0 | 0 |
-| Power, supply and references, 1 GS/s | <= 26 mW | 19.10 mW | | |
-| Buffer settling error 250 ps into hold | <= 7.5 mV | 2.72 mV | 1.43 mV | 2.60 mV |
-| Slice offset sigma before trim, 40 samples | <= 12 mV | 7.12 mV | 7.30 mV | 8.19 mV |
-| Slice offset mean, same samples | printed | -1.06 mV | -0.63 mV | -1.60 mV |
-| Trim reach, worst of comparators 1, 4, 7 | >= 48 mV | 58.0 mV | 53.7 mV | 63.0 mV |
-| Largest trim step, worst of comparators 1, 4, 7 | <= 5 mV | 3.94 mV | 3.66 mV | 4.32 mV |
-| Trim reach under mismatch, 14 samples | >= 48 mV | 54.5 mV | 49.9 mV | 59.4 mV |
-| Largest carry step under mismatch, 14 samples | <= 5 mV | 4.44 mV | 4.19 mV | 4.73 mV |
+| Power, supply and references, 1 GS/s (logic adds 2.11 mW) | <= 26 mW | 19.09 mW | | |
+| Buffer settling error 250 ps into hold | <= 7.5 mV | 2.71 mV | 1.44 mV | 2.59 mV |
+| Slice offset sigma before trim, 40 draws | <= 12 mV | 7.18 mV | 7.16 mV | 8.09 mV |
+| Trim reach, worst of comparators 1, 4, 7 | >= 48 mV | 56.9 mV | 52.7 mV | 61.8 mV |
+| Largest trim step, worst of comparators 1, 4, 7 | <= 5 mV | 3.87 mV | 3.59 mV | 4.23 mV |
 | Bias start-up, worse of 100 ns and 10 us ramps | <= 1 us | 0.026 us | 0.045 us | 0.003 us |
 | Bias loop phase margin | >= 60 deg | 77.5 deg | 78.0 deg | 79.4 deg |
-| Calibration mux flip-code gap, seven slices | <= 1 | 0 | 0 | 0 |
-| Slice hysteresis after 20 mV decisions (pending) | <= 1.5 mV | 1.97 mV | 0.47 mV | 2.48 mV |
-| Slice memory after full-scale decisions | 0.5 mV, stretch | 0.94 mV | 4.13 mV | 0.19 mV |
-| Smallest overdrive that reaches the logic in time | <= 1 mV | 0.055 mV | 0.296 mV | 0.055 mV |
-| Slice saturation margin (pending) | >= 50 mV | -184 mV | -134 mV | -236 mV |
+| Calibration logic: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
+| Logic flow: violations, setup and hold slack at slow and fast | 0, >= 0, >= 0 | 0, 0.020 ns, 0.095 ns | | |
+| Slice hysteresis after 20 mV decisions (pending) | <= 1.5 mV | 1.92 mV | 0.47 mV | 2.53 mV |
+| Slice saturation margin (pending) | >= 50 mV | -186 mV | -134 mV | -237 mV |
 | Input-referred full scale of T/H and buffer (pending) | -1 % to +4 % | +1.53 % | -0.78 % | +5.05 % |
-| Buffer saturation margin | >= 50 mV | 166 mV | 96 mV | 64 mV |
 
-The drawn slice alone (`signoff run signoff/comparator.toml`, same run) gives SIGNOFF PASS:
-no DRC error, an LVS match, and a largest trim step of 4.31 mV on comparator 7's taps against
-5 mV, on 5583 um2.
+The drawn slice alone (`signoff run signoff/comparator.toml`, same run) gives SIGNOFF PASS: no
+DRC error, an LVS match and its own trim-step row met, on 5583 um2. Every planted fault (a
+swapped tap, a crossed calibration mux, a ladder segment drawn twice as long, a search that
+steps the wrong way, and the latch gates on the drains in the layout) was caught.
 
-![Output spectrum at tt](doc/spectrum_tt.png)
+![Model spectrum near Nyquist after calibration](doc/spectrum_nyquist.png)
 
-The spectrum above is the tt record of the same bench, written by `make sine`
-(`scripts/sine.tcl`, which plots with `measure/plot_spectrum.py`) on 2026-12-20.
-
-The power excludes the logic, which the ngspice runs simulate as RTL. The model, the
-calibration state machine and the flow are not built yet; their rows stand in
-`signoff/pending`.
+The spectrum is the model's tt draw 1 after calibration from the runs above
+(`make datasheet`). `make sine` plots the transistors' 117.1875 MHz record.
 
 ## Use
 
 Two commands set up everything they need on a fresh machine with the kit, ngspice, Icarus,
-KLayout, Magic, Netgen and signoff installed:
+KLayout, Magic, Netgen, Yosys, OpenROAD with its flow scripts and signoff installed:
 
 ```
 make sine    # converts the 117.1875 MHz sine at tt on transistors, writes build/sine/spectrum_tt.png (about 15 CPU-minutes)
 make test    # measurement tests and the logic link smoke test
 ```
+
+After a sign-off run, `make datasheet` regenerates the datasheet's figure table and plots from
+`build/signoff/doovik`, and `make sndr-sweep` converts sines from 59 MHz to 496 MHz with the
+model of one draw and plots SNDR against input frequency. Neither runs in CI.
 
 The project needs the `signoff` tool, which judges every bench against the locked limits:
 `signoff run signoff/doovik.toml` runs them all at every corner on the extracted slice, and
@@ -100,10 +115,11 @@ of the specification's ranges, outside CI (doc/crossings.rst).
 |---|---|
 | `cells/` | one SPICE subcircuit a block; `adc_core.sp` is the analog top |
 | `benches/` | ngspice decks, one a bench, and the link that runs the RTL through d_cosim |
-| `rtl/` | SystemVerilog logic |
-| `measure/` | Python SNDR, missing-code and spectrum code; its tests are in `tests/` |
+| `rtl/` | SystemVerilog logic: reset synchroniser, ones count, start-up calibration |
+| `model/` | real-number model of the analog core and the bench that calibrates and records it |
+| `measure/` | Python SNDR, DNL, INL, missing-code and spectrum code, the model's post-processing, the plots and the datasheet table; its tests are in `tests/` |
 | `layout/` | KLayout Python scripts that draw the comparator slice and its picture |
-| `scripts/` | Tcl drivers for `make sine`, the crossing runs and the logic smoke test |
+| `scripts/` | Tcl drivers for the model, converter, logic and flow benches, `make sine`, the crossing runs, the logic smoke test and the datasheet; the flow's constraints |
 | `signoff/` | the locked limits, the project's configurations and the pending list |
-| `tests/` | pytest tests and the planted faults that the sign-off applies to a copy |
-| `doc/` | design notes, the review table, the crossing runs and the plots |
+| `tests/` | pytest tests, the calibration and reset testbenches (`tests/logic/`), their draws (`tests/cases/`) and the planted faults that the sign-off applies to a copy |
+| `doc/` | datasheet, design notes, the review table, the crossing runs and the plots |
