@@ -41,24 +41,17 @@ proc need {path} {
     return $path
 }
 
-# Which slice the trim bench held, from the netlist column of its figures
+# Which slice the trim bench held, from the cell netlist of its run. The netlist
+# column of values.csv reads "schematic" in a configuration of kind models even
+# where the slice was extracted, so it cannot tell.
 proc trim_netlist {folder corner} {
-    set values [need [file join $folder spec values.csv]]
-    set in [open $values]
-    set lines [split [read $in] \n]
+    set cells [need [file join $folder spec trim $corner cells.spice]]
+    set in [open $cells]
+    set text [read $in]
     close $in
-    foreach line $lines {
-        set fields [split $line ,]
-        if {[lindex $fields 0] eq "trim_step" && [lindex $fields 1] eq $corner} {
-            switch -- [lindex $fields 4] {
-                configured { return "drawn slice" }
-                layout { return "drawn slice" }
-                schematic { return "slice schematic" }
-            }
-            fail "$values: trim_step at $corner has netlist '[lindex $fields 4]'"
-        }
-    }
-    fail "$values: no trim_step at $corner"
+    if {[regexp -line {^\* comparator, extracted} $text]} { return "drawn slice" }
+    if {[regexp -line {^\.subckt comparator } $text]} { return "slice schematic" }
+    fail "$cells holds no comparator"
 }
 
 # INPUTS

@@ -407,11 +407,14 @@ def test_as_a_command(tmp_path):
 PLOTS = ("spectrum_nyquist.png", "linearity.png", "trim_transfer.png")
 
 
-def fake_sign_off(folder, netlist="configured"):
+DRAWN_CELLS = "* The cells of bench trim\n* comparator, extracted by Magic\n.subckt comparator vdd vss\n.ends\n"
+
+
+def fake_sign_off(folder, cells=DRAWN_CELLS):
     write_model_run(folder / "spec" / "model" / "tt_sample_1" / "model")
     (folder / "spec" / "trim" / "tt").mkdir(parents=True)
     (folder / "spec" / "trim" / "tt" / "run.log").write_text(trim_log(known_thresholds()))
-    (folder / "spec" / "values.csv").write_text(HEADER + f"trim_step,tt,3.9,mV,{netlist}\n")
+    (folder / "spec" / "trim" / "tt" / "cells.spice").write_text(cells)
     return folder
 
 
@@ -429,7 +432,7 @@ def test_plots(tmp_path):
 
 @pytest.mark.parametrize("record", ["spec/model/tt_sample_1/model/nyquist.txt",
                                     "spec/model/tt_sample_1/model/ramp_calibrated.txt",
-                                    "spec/trim/tt/run.log", "spec/values.csv"])
+                                    "spec/trim/tt/run.log", "spec/trim/tt/cells.spice"])
 def test_plots_missing_input(tmp_path, record):
     folder = fake_sign_off(tmp_path / "doovik")
     (folder / record).unlink()
@@ -448,3 +451,10 @@ def test_plot_script_fails(tmp_path):
     assert result.returncode == 1
     assert not (tmp_path / "doc" / "spectrum_nyquist.png").exists()
     assert (tmp_path / "doc" / "linearity.png").exists()
+
+
+def test_plots_need_a_comparator(tmp_path):
+    folder = fake_sign_off(tmp_path / "doovik", cells="* The cells of bench trim\n.subckt ladder a b\n.ends\n")
+    result = make_plots(folder, tmp_path / "doc")
+    assert result.returncode == 1
+    assert "holds no comparator" in result.stderr
