@@ -19,28 +19,14 @@ if {[catch {exec tclsh [file join $root scripts model.tcl] --raw-only 2>@1} outp
 if {![regexp -line {^model_sndr_db = (\S+)$} $output -> model_sndr]} { fail "the model run printed no SNDR" }
 
 # TRANSISTORS
-set source [open [file join $root benches converter.sp]]
-set lines [split [read $source] \n]
-close $source
-set text [lindex $lines 0]\n
-append text ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
-append text [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
-set cir [file join $run converter.cir]
-set out [open $cir w]
-puts $out $text
-close $out
-
-cd $run
-file delete -force codes.txt
-if {[catch {exec ngspice -b converter.cir > converter.log 2>@1} message]} { fail "ngspice: $message" }
-set in [open converter.log]
-set log [read $in]
-close $in
+# The deck writes codes.txt into the run folder.
+source [file join $root scripts spice_deck.tcl]
+file delete -force [file join $run codes.txt]
+set log [spice_run $root $run converter converter.sp]
 if {[regexp -line {^.*(Error|Simulation interrupted|timestep too small).*$} $log line]} { fail $line }
 if {![regexp -line {^power_mw = (\S+)\s*$} $log -> power] || ![string is double -strict $power]} {
     fail "the run printed no power"
 }
-cd $root
 
 # FIGURES
 if {[catch {exec python3 [file join $root measure converter_post.py] --model [file join $run model] 2>@1} figures]} {

@@ -18,30 +18,11 @@ if {[info exists ::env(SIGNOFF_SEED)] && [string is integer -strict $::env(SIGNO
 }
 
 # BLOCK RUNS
-# Each deck gets the corner's header and netlist after its title line.
+source [file join $root scripts spice_deck.tcl]
+
 proc simulate {name deck {parameters {}}} {
     global root run
-    set source [open [file join $root benches $deck]]
-    set lines [split [read $source] \n]
-    close $source
-    set text [lindex $lines 0]\n
-    append text ".include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
-    foreach line [lrange $lines 1 end] {
-        foreach {key value} $parameters {
-            if {[string match ".param $key=*" $line]} { set line ".param $key=$value" }
-        }
-        append text $line\n
-    }
-    set cir [file join $run $name.cir]
-    set out [open $cir w]
-    puts -nonewline $out $text
-    close $out
-
-    set log [file join $run $name.log]
-    if {[catch {exec ngspice -b $cir > $log 2>@1} message]} { fail "ngspice $name: $message" }
-    set in [open $log]
-    set text [read $in]
-    close $in
+    set text [spice_run $root $run $name $deck $parameters]
     if {[regexp -line {^.*(Error|error:|Simulation interrupted|timestep too small).*$} $text line]} {
         fail "$name: $line"
     }
