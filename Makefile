@@ -27,17 +27,24 @@ test: setup rtl
 	tclsh scripts/logic_smoke.tcl
 
 # SINE AT TT
-sine: setup rtl
+sine: setup rtl extracted
 	tclsh scripts/sine.tcl
 
 # LAYOUT
 KLAYOUT_RUN := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-.PHONY: layout layout-picture
+.PHONY: layout extracted layout-picture
 
 layout: build/layout/comparator.gds
 
 build/layout/comparator.gds: layout/comparator.py
 	$(KLAYOUT_RUN) -r layout/comparator.py
+
+# Magic's netlist with each schematic instance's fingers merged back, which the sign-off simulates
+extracted: build/layout/comparator.spice
+
+build/layout/comparator.spice: build/layout/comparator.gds cells/comparator.sp cells/trim_dac.sp layout/extract.toml scripts/merge_fingers.tcl
+	signoff extract layout/extract.toml comparator
+	tclsh scripts/merge_fingers.tcl build/extracted/comparator.spice $@ cells/comparator.sp cells/trim_dac.sp
 
 layout-picture: doc/layout_comparator.png
 
@@ -50,7 +57,7 @@ CROSSING_BENCHES ?= stability startup settle hold shift trim calmux codes
 CROSSING_JOBS    ?= 2
 .PHONY: crossings
 
-crossings: rtl
+crossings: rtl extracted
 	tclsh scripts/crossings.tcl --benches "$(CROSSING_BENCHES)" --jobs $(CROSSING_JOBS)
 
 clean:
