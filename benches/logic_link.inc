@@ -22,11 +22,14 @@ ain [
 + ] logic_in
 
 * LOGIC
-* d_cosim takes the first pin of each vector port as its MSB.
+* d_cosim takes the first pin of each vector port as its MSB. The range flags
+* stay inside the link, because no deck reads them.
 alogic [
 + d_clk_logic d_rst_n d_therm7 d_therm6 d_therm5 d_therm4 d_therm3 d_therm2 d_therm1
 + ] [
-+ d_code2 d_code1 d_code0 d_cal_en d_cal_done d_trim34 d_trim33 d_trim32 d_trim31 d_trim30
++ d_code2 d_code1 d_code0 d_cal_en d_cal_done
++ d_cal_range7 d_cal_range6 d_cal_range5 d_cal_range4 d_cal_range3 d_cal_range2 d_cal_range1
++ d_trim34 d_trim33 d_trim32 d_trim31 d_trim30
 + d_trim29 d_trim28 d_trim27 d_trim26 d_trim25 d_trim24 d_trim23 d_trim22 d_trim21 d_trim20
 + d_trim19 d_trim18 d_trim17 d_trim16 d_trim15 d_trim14 d_trim13 d_trim12 d_trim11 d_trim10
 + d_trim9 d_trim8 d_trim7 d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0

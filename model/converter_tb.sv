@@ -19,6 +19,7 @@ module converter_tb #(
   logic        raw = 1'b0;
   logic        cal_en;
   logic        cal_done;
+  logic [6:0]  cal_range;
   logic [34:0] trim;
   logic [34:0] model_trim;
   logic [6:0]  therm;
@@ -50,6 +51,7 @@ module converter_tb #(
     .code      (code),
     .cal_en    (cal_en),
     .cal_done  (cal_done),
+    .cal_range (cal_range),
     .trim      (trim)
   );
 

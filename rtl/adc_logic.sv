@@ -8,6 +8,7 @@ module adc_logic (
   output logic [2:0]  code,
   output logic        cal_en,
   output logic        cal_done,
+  output logic [6:0]  cal_range,
   output logic [34:0] trim
 );
 
@@ -19,6 +20,7 @@ module adc_logic (
   logic        cal_clk;
   logic        cal_en_q;
   logic        cal_done_q;
+  logic [6:0]  cal_range_q;
   logic [34:0] trim_q;
 
   // RESET
@@ -65,12 +67,13 @@ module adc_logic (
 
   // CALIBRATION
   calibration calibrator (
-    .clk      (cal_clk),
-    .rst_n    (rst_sync_n),
-    .therm_q  (therm_q),
-    .cal_en   (cal_en_q),
-    .cal_done (cal_done_q),
-    .trim     (trim_q)
+    .clk       (cal_clk),
+    .rst_n     (rst_sync_n),
+    .therm_q   (therm_q),
+    .cal_en    (cal_en_q),
+    .cal_done  (cal_done_q),
+    .cal_range (cal_range_q),
+    .trim      (trim_q)
   );
 
   // OUTPUTS
@@ -78,9 +81,10 @@ module adc_logic (
   // supply or the simulation starts gives the flip-flops no edge to clear on,
   // and their state stays unknown until the first clock edge. The gates make
   // the outputs zero (trim at mid-code) as soon as rst_n is low.
-  assign code     = code_q & {3{rst_n}};
-  assign cal_en   = cal_en_q & rst_n;
-  assign cal_done = cal_done_q & rst_n;
-  assign trim     = trim_q & {35{rst_n}};
+  assign code      = code_q & {3{rst_n}};
+  assign cal_en    = cal_en_q & rst_n;
+  assign cal_done  = cal_done_q & rst_n;
+  assign cal_range = cal_range_q & {7{rst_n}};
+  assign trim      = trim_q & {35{rst_n}};
 
 endmodule

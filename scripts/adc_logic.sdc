@@ -35,11 +35,13 @@ set_false_path -from [get_ports rst_n]
 # CROSSINGS
 # The synchronised reset is released two clk_logic cycles before the first
 # cal_clk edge, because the Johnson count leaves reset with it and needs two
-# edges to raise cal_clk. Recovery is checked over those two cycles and
-# removal at the release edge.
+# edges to raise cal_clk. Recovery is checked over those two cycles. cal_clk
+# stays low through the reset, so no edge comes with the release, and removal
+# is checked against the edge two cycles before it, the nearest that a
+# running count could have made.
 set reset_release [get_cells {reset_synchroniser.rst_sync_n$*}]
 set_multicycle_path 2 -setup -start -from $reset_release -to [get_clocks cal_clk]
-set_multicycle_path 1 -hold -start -from $reset_release -to [get_clocks cal_clk]
+set_multicycle_path 3 -hold -start -from $reset_release -to [get_clocks cal_clk]
 
 # The Johnson count reads cal_done only in state 00, which it enters two
 # clk_logic cycles after the cal_clk edge and leaves one cycle later.
@@ -70,10 +72,10 @@ set registers [at_mean_arrival clk_logic]
 set_output_delay {*}$registers -max 0.25 $code_ports
 set_output_delay {*}$registers -min -0.05 $code_ports
 
-# The calibration outputs change only on cal_clk edges and feed the static mux
-# and trim DACs, whose change the search waits out for at least eleven clk_logic
-# cycles, so they are timed against cal_clk.
-set calibration_ports [get_ports {trim[*] cal_en cal_done}]
+# The calibration outputs change only on cal_clk edges, so they are timed against
+# cal_clk. trim and cal_en feed the static mux and trim DACs, whose change the
+# search waits out for at least eleven clk_logic cycles.
+set calibration_ports [get_ports {trim[*] cal_en cal_done cal_range[*]}]
 set calibration_registers [at_mean_arrival cal_clk]
 set_output_delay {*}$calibration_registers -max 0.25 $calibration_ports
 set_output_delay {*}$calibration_registers -min -0.05 $calibration_ports

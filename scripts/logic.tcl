@@ -69,6 +69,19 @@ if {[figure $log reset_checks] < 100} {
 }
 puts "reset test: $unknown_outputs unknown output bits, $failures sequence failures"
 
+# VOTE TEST
+set vvp [file join $run votes.vvp]
+set log [file join $run votes.log]
+run_tool [file join $run votes_compile.log] iverilog -g2012 -Wall -s votes_tb -o $vvp \
+    [file join $root tests logic votes_tb.sv] {*}$rtl
+run_tool $log vvp -n $vvp
+set count [figure $log failures]
+if {[figure $log checks] < 40} {
+    fail "the vote test made too few checks, see $log"
+}
+puts "vote test: $count failed checks"
+incr failures $count
+
 # CALIBRATION CASES
 if {![file exists $model]} {
     fail "the converter model $model is missing"

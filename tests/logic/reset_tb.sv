@@ -13,6 +13,7 @@ module reset_tb;
   logic [2:0]  code;
   logic        cal_en;
   logic        cal_done;
+  logic [6:0]  cal_range;
   logic [34:0] trim;
 
   int unknown_outputs   = 0;
@@ -27,18 +28,19 @@ module reset_tb;
     .code      (code),
     .cal_en    (cal_en),
     .cal_done  (cal_done),
+    .cal_range (cal_range),
     .trim      (trim)
   );
 
   // CHECK
   task automatic check(input string instant);
-    logic [39:0] outputs;
+    logic [46:0] outputs;
     int unknown;
-    outputs = {code, cal_en, cal_done, trim};
+    outputs = {code, cal_en, cal_done, cal_range, trim};
     unknown = 0;
     for (int i = 0; i < $bits(outputs); i++) if ($isunknown(outputs[i])) unknown++;
-    if (unknown != 0) $display("reset_tb: %0d unknown output bits at %.3f ns (%s): code %b cal_en %b cal_done %b trim %b",
-                               unknown, $realtime, instant, code, cal_en, cal_done, trim);
+    if (unknown != 0) $display("reset_tb: %0d unknown output bits at %.3f ns (%s): code %b cal_en %b cal_done %b cal_range %b trim %b",
+                               unknown, $realtime, instant, code, cal_en, cal_done, cal_range, trim);
     unknown_outputs += unknown;
     checks++;
   endtask
@@ -53,7 +55,7 @@ module reset_tb;
   end
 
   always @(negedge clk_logic) check("falling clock edge");
-  always @(code or cal_en or cal_done or trim) #0.001 check("output change");
+  always @(code or cal_en or cal_done or cal_range or trim) #0.001 check("output change");
 
   // SEQUENCE
   initial begin
