@@ -72,7 +72,13 @@ Pins
      - output code, offset binary, two clk_logic cycles after capture
    * - cal_done
      - out
-     - high once every trim is set, until the next reset
+     - high once every trim is set and code[2:0] comes from conversions with the final trims,
+       16 clk_logic cycles after cal_en falls, until the next reset
+   * - cal_range[6:0]
+     - out
+     - one bit per comparator, comparator 1 in bit 0; set at the end of calibration when the
+       comparator's offset lies beyond the trim reach (it still decides low at trim -16 or high
+       at +15); valid while cal_done is high
    * - trim[34:0]
      - out
      - seven 5-bit two's complement trim codes, comparator 1 in bits 4:0; raising a code
@@ -121,8 +127,12 @@ bit first, starting from code 0. The search runs on clk_logic divided by four. E
 drops the first two samples after the trim changes, eight clk_logic cycles that cover the
 three cycles from a trim change to the therm bit in the logic's capture register, and then
 counts 15 decisions of each comparator. A majority of ones means the threshold is still too low, so the bit on trial is
-kept. After the fifth step cal_en falls, cal_done rises and the calibration clock stops. The cycle
-counts are those of the logic bench, which checks them on every case.
+kept. The search never tries code -16, so a sixth step holds every trim at its result and votes
+once more. A comparator that still decides low at -16, or high at +15, has an offset beyond the
+trim reach and sets its bit of cal_range. cal_en then falls, and cal_done rises 16 clk_logic
+cycles later, once the code path carries conversions with the final trims (in the model the code
+follows cal_en by five cycles). The calibration clock then stops. The cycle counts are those of
+the logic bench, which checks them exactly on every case.
 
 .. list-table::
    :header-rows: 1
@@ -134,9 +144,13 @@ counts are those of the logic bench, which checks them on every case.
    * - Reset synchronisers and bias wait, then cal_en rises
      - 1032
      - 1032
-   * - Five search steps of 19 calibration-clock cycles, then cal_done rises
-     - 380
-     - 1412
+   * - Five search steps and the end-code check, 19 calibration-clock cycles each, then cal_en
+       falls
+     - 456
+     - 1488
+   * - Code path drained, then cal_done rises
+     - 16
+     - 1504
    * - Specification limit
      -
      - 4096
@@ -148,8 +162,8 @@ the model bench, the threshold rising after a high decision) makes decisions nea
 threshold alternate rather than repeat, and no number of votes removes it, so the search
 ends within one code of the best one.
 
-While rst_n is low every output reads zero (trim at mid-code, code 0, cal_en and cal_done
-low), from the moment it goes low and with no clock edge needed. A reset during calibration
+While rst_n is low every output reads zero (trim at mid-code, code 0, cal_en, cal_done and
+cal_range low), from the moment it goes low and with no clock edge needed. A reset during calibration
 restarts it.
 
 Figures
