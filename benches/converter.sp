@@ -36,11 +36,15 @@ Xlogic clk_logic rst_n therm1 therm2 therm3 therm4 therm5 therm6 therm7
 
 .control
 set num_threads=1
+* ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices, which only adds
+* rejected steps here, so it is set back
+set xtrtol=7
 * reltol 1e-3 runs the record in a third of the time of 1e-4; the two differ only in
 * samples that land within a few mV of a threshold
 option method=gear reltol=1e-3
 save v(code0) v(code1) v(code2) v(vdd) i(vdd) i(vrt) i(vrb)
-tran 2p 137n 0 10p
+* steps of up to 15 ps read the same 128 codes as 10 ps at tt, where 20 ps moved one
+tran 2p 137n 0 15p
 meas tran vsupply find v(vdd) at=1n
 
 * POWER OVER THE RECORD

@@ -16,11 +16,12 @@ Vz z 0 0
 
 * INPUT
 * Sample 0 is the previous one. The test level follows it from the return to
-* track of cycle 0 (time tr) and is held, so that only sample 0 differs
-* between searches.
-.param previous=0.245 test=0.225 tr=0.75n
-Vp inp_s 0 pwl(0 {0.2+previous/2} {tr} {0.2+previous/2} {tr+30p} {0.2+test/2})
-Vn inn_s 0 pwl(0 {0.2-previous/2} {tr} {0.2-previous/2} {tr+30p} {0.2-test/2})
+* track of cycle 0 and is held, so that only sample 0 differs between
+* searches. The searches rewrite both waves in place with the measured return
+* to track, because a reset would read the kit's libraries again and drop the
+* options of the control block.
+Vp inp_s 0 pwl(0 0.3225 0.75n 0.3225 0.78n 0.3125)
+Vn inn_s 0 pwl(0 0.0775 0.75n 0.0775 0.78n 0.0875)
 Rp inp_s inp 50
 Rn inn_s inn 50
 
@@ -44,12 +45,13 @@ XCwo out 0 cparasitic c=21.7f
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(clk_th) v(clk_logic) v(out) v(vdd)
+save v(clk_th) v(clk_logic) v(out) v(vdd) v(t7) v(t1)
 let supply = 0
 let vh = 0
 let rise = 0
 let when = 0
 let decided = 0
+let taps = 0
 
 * RETURN TO TRACK
 tran 10p 1.2n 0 10p
@@ -58,8 +60,18 @@ let supply = vsupply
 let vh = supply/2
 meas tran th_rise when v(clk_th)=$&vh rise=1
 let rise = th_rise
-alterparam tr = $&rise
 destroy tran1
+let wavep = vector(6)*0
+let waven = vector(6)*0
+let wavep[2] = rise
+let wavep[4] = rise + 30p
+let waven[2] = rise
+let waven[4] = rise + 30p
+
+* The searches integrate with the trapezoidal rule at reltol 1e-3. That gave the same four
+* thresholds as gear at reltol 1e-5, where gear at 1e-4 moved one by a search step and took
+* half as long again.
+option method=trap reltol=1e-3
 
 * SEARCHES
 * Previous samples 20 mV either side of comparator 7's taps give a clear
@@ -83,14 +95,19 @@ while side lt 4
     let level = -0.3
     let steps = 7
   end
-  alterparam previous = $&level
+  let wavep[1] = 0.2 + level/2
+  let wavep[3] = 0.2 + level/2
+  let waven[1] = 0.2 - level/2
+  let waven[3] = 0.2 - level/2
   let low = 0.213
   let high = 0.237
   let step = 0
   while step lt steps
     let mid = (low + high)/2
-    alterparam test = $&mid
-    reset
+    let wavep[5] = 0.2 + mid/2
+    let waven[5] = 0.2 - mid/2
+    alter @Vp[pwl] = wavep
+    alter @Vn[pwl] = waven
     tran 10p 3.1n 0 10p
     meas tran sample when v(clk_logic)=$&vh rise=3
     let when = sample
@@ -101,6 +118,7 @@ while side lt 4
     else
       let low = mid
     end
+    let taps = v(t7)[0] - v(t1)[0]
     destroy tran1
     let step = step + 1
   end
@@ -126,9 +144,8 @@ while side lt 4
 end
 
 * FIGURES
-* a search that ends within two steps of its window edge found no threshold, so it prints none
-op
-let taps = v(t7) - v(t1)
+* A search that ends within two steps of its window edge found no threshold, so it prints
+* none. The taps are read from the operating point that starts the last transient.
 let positive_mv = 1000*(threshold[0] - taps)
 let negative_mv = 1000*(threshold[1] - taps)
 let full_positive_mv = 1000*(threshold[2] - taps)

@@ -45,6 +45,9 @@ xlogic clk_logic rst_n therm1 therm2 therm3 therm4 therm5 therm6 therm7
 
 .control
 set num_threads=1
+* ngspice cuts trtol from 7 to 1 when a deck holds XSPICE devices, which only adds
+* rejected steps here, so it is set back
+set xtrtol=7
 save clk_logic code0 code1 code2 cal_en cal_done trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14 trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29 trim30 trim31 trim32 trim33 trim34
 tran 10p 24n
 

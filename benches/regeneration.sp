@@ -17,10 +17,12 @@ Vz z 0 0
 * INPUT
 * Sample 0 is large and of the opposite sign, sample 1 is the test level and
 * sample 2 is large again, so the preamplifier swings against the decision
-* while the master regenerates. Each level starts at the return to track (tr).
-.param large=-0.3 test=0.225 tr=0.75n
-Vp inp_s 0 pwl(0 {0.2+large/2} {tr} {0.2+large/2} {tr+30p} {0.2+test/2} {tr+1n} {0.2+test/2} {tr+1.03n} {0.2+large/2})
-Vn inn_s 0 pwl(0 {0.2-large/2} {tr} {0.2-large/2} {tr+30p} {0.2-test/2} {tr+1n} {0.2-test/2} {tr+1.03n} {0.2-large/2})
+* while the master regenerates. Each level starts at the return to track. The
+* searches rewrite both waves in place with the measured return to track,
+* because a reset would read the kit's libraries again and drop the options of
+* the control block.
+Vp inp_s 0 pwl(0 0.05 0.75n 0.05 0.78n 0.3125 1.75n 0.3125 1.78n 0.05)
+Vn inn_s 0 pwl(0 0.35 0.75n 0.35 0.78n 0.0875 1.75n 0.0875 1.78n 0.35)
 Rp inp_s inp 50
 Rn inn_s inn 50
 
@@ -62,9 +64,23 @@ let supply = vsupply
 let vh = supply/2
 meas tran th_rise when v(clk_th)=$&vh rise=1
 let rise = th_rise
-alterparam tr = $&rise
 destroy tran1
+let wavep = vector(10)*0
+let waven = vector(10)*0
+let wavep[2] = rise
+let wavep[4] = rise + 30p
+let wavep[6] = rise + 1n
+let wavep[8] = rise + 1.03n
+let waven[2] = rise
+let waven[4] = rise + 30p
+let waven[6] = rise + 1n
+let waven[8] = rise + 1.03n
 let settled = rise + 0.75n
+
+* The searches integrate with the trapezoidal rule at reltol 1e-3. That came within 0.2 ps
+* of margin and 0.6 ps of time constant of gear at reltol 1e-5, as close as gear at 1e-4,
+* in little more than half the time.
+option method=trap reltol=1e-3
 
 * SETUP TIME
 * sg13g2_dfrbp_1 at its fastest slews: 188 ps in the kit's slow library at the low supply, else
@@ -86,7 +102,12 @@ let side = 0
 while side lt 2
   let sign = 1 - 2*side
   let large = -0.3*sign
-  alterparam large = $&large
+  let wavep[1] = 0.2 + large/2
+  let wavep[3] = 0.2 + large/2
+  let wavep[9] = 0.2 + large/2
+  let waven[1] = 0.2 - large/2
+  let waven[3] = 0.2 - large/2
+  let waven[9] = 0.2 - large/2
 
   * threshold of this sequence
   let low = 0.213
@@ -94,8 +115,12 @@ while side lt 2
   let step = 0
   while step lt 10
     let mid = (low + high)/2
-    alterparam test = $&mid
-    reset
+    let wavep[5] = 0.2 + mid/2
+    let wavep[7] = 0.2 + mid/2
+    let waven[5] = 0.2 - mid/2
+    let waven[7] = 0.2 - mid/2
+    alter @Vp[pwl] = wavep
+    alter @Vn[pwl] = waven
     tran 10p 3.1n 0 10p
     meas tran sample when v(clk_logic)=$&vh rise=3
     let when = sample
@@ -127,8 +152,12 @@ while side lt 2
       let exponent = (lowest + highest)/2
     end
     let level = threshold + sign*10^exponent
-    alterparam test = $&level
-    reset
+    let wavep[5] = 0.2 + level/2
+    let wavep[7] = 0.2 + level/2
+    let waven[5] = 0.2 - level/2
+    let waven[7] = 0.2 - level/2
+    alter @Vp[pwl] = wavep
+    alter @Vn[pwl] = waven
     tran 10p 3.1n 0 10p
     meas tran sample when v(clk_logic)=$&vh rise=3
     let when = sample

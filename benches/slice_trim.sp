@@ -1,6 +1,7 @@
 trim steps of one slice at comparator 7's taps
 * BENCH FEEDS
 Vdd vdd 0 {vdd}
+.csparam vdd={vdd}
 Vrt vrt_s 0 0.35
 Rrt vrt_s vrt_l 10
 Lrt vrt_l vrt 1n
@@ -18,13 +19,12 @@ Rn inn_s inn 50
 Vck ck 0 0
 Vckb ckb 0 {vdd}
 Vcal cal 0 0
-.param code=0
-.param unsigned={code < 0 ? code + 32 : code}
-Vb0 b0 0 {vdd*(floor(unsigned/1) - 2*floor(unsigned/2))}
-Vb1 b1 0 {vdd*(floor(unsigned/2) - 2*floor(unsigned/4))}
-Vb2 b2 0 {vdd*(floor(unsigned/4) - 2*floor(unsigned/8))}
-Vb3 b3 0 {vdd*(floor(unsigned/8) - 2*floor(unsigned/16))}
-Vb4 b4 0 {vdd*(floor(unsigned/16) - 2*floor(unsigned/32))}
+* trim bits, set by the search
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vb3 b3 0 0
+Vb4 b4 0 0
 
 * SLICE
 X7 vdd 0 inp inn t7 t1 ck ckb cal vbp vbtrim b0 b1 b2 b3 b4 o7 comparator
@@ -41,8 +41,15 @@ let hi = 0.38
 let dv = 0.002
 let code = -16
 while code lt 16
-  alterparam code = $&code
-  reset
+  * Bit k of the code's two's complement drives trim k. The bits are set in place, because
+  * a reset would read the kit's libraries again for every code.
+  let unsigned = code + 32*(code lt 0)
+  let bit = 0
+  while bit lt 5
+    let level = const.vdd*(floor(unsigned/2^bit) - 2*floor(unsigned/2^(bit + 1)))
+    alter Vb$&bit dc = level
+    let bit = bit + 1
+  end
   dc Vd $&lo $&hi $&dv
   let m7 = v(x7.mp) - v(x7.mn)
   meas dc x7 when m7=0

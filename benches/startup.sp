@@ -1,7 +1,7 @@
 bias start-up from a supply ramp
 * BENCH FEEDS
-.param ramp=100n
-Vdd vdd 0 pwl(0 0 {ramp} {vdd})
+.csparam vdd={vdd}
+Vdd vdd 0 pwl(0 0 100n {vdd})
 Vrt vrt_s 0 0.35
 Rrt vrt_s vrt_l 10
 Lrt vrt_l vrt 1n
@@ -30,10 +30,14 @@ set num_threads=1
 option method=gear reltol=1e-4
 let worst = 0
 let failures = 0
+save v(vdd) v(t4) v(xbias.x) @n.xbias.xmref.nsg13_lv_pmos[ids]
 foreach ramp 1e-7 1e-5
-  alterparam ramp = $ramp
-  reset
-  save v(vdd) v(t4) v(xbias.x) @n.xbias.xmref.nsg13_lv_pmos[ids]
+  * The ramp is set in place, because a reset would read the kit's libraries again and
+  * drop the options above.
+  let wave = vector(4)*0
+  let wave[2] = $ramp
+  let wave[3] = const.vdd
+  alter @Vdd[pwl] = wave
   let tstop = $ramp + 3e-6
   let tend = tstop - 10e-9
   * 1 ns steps along the 100 ns ramp and 5 ns along the 10 us one, a hundredth of the 1 us limit
