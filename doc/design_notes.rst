@@ -345,6 +345,67 @@ Hysteresis of the drawn slice (open)
    on the extracted slice), and the hysteresis row stands in the pending list. The cause of
    the opposite-sign kick at tt is not found yet.
 
+Every finger extracted as its own device
+   Magic writes every finger of the drawn slice as its own device, 412 MOS for the
+   schematic's 121 instances, 44 of them shorted dummies, so every bench that holds a slice
+   ran 2.3 to 4 times slower than with the fingers merged (table below). Merging the fingers back as ng = N moved
+   the transient figures (hysteresis 1.38 to 1.09 mV, latch time constant 111 to 104 ps in the
+   model's dynamics deck), because the kit divides the outer gate fringe by ng while PSP
+   already multiplies the fringe of one finger by the finger count. An ng = N device has 1/N
+   of the fringe of N drawn fingers (the 40-finger preamplifier tail has Cgd 55.7 against
+   75.2 fF).
+
+   ``make extracted`` now takes Magic's netlist (``signoff extract`` on a configuration that
+   only names the layout) and ``scripts/merge_fingers.tcl`` merges the fingers of each
+   schematic instance as ng = 1 and m = N with w per finger, the area and perimeter of each
+   junction summed on its net and divided by N, with the gate-side edge kept as Magic and
+   the kit both count it. Every capacitor and resistor of Magic's netlist is kept and the
+   shorted dummies are dropped. Instances that the schematic keeps apart (the 32 trim units)
+   stay apart, because the m copies of one device share one mismatch draw. The sign-off
+   simulates this netlist through the slice's ``extracted`` key, and its LVS still reads
+   the GDS. The slice's short benches agree with Magic's netlist (``signoff sim`` at tt on
+   both, ten runs sharing the machine, user CPU seconds):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Magic's netlist
+        - Merged
+        - CPU s, Magic's / merged
+      * - trim, reach and largest step
+        - 56.945 and 3.8673 mV
+        - 56.945 and 3.8673 mV
+        - 116 / 49
+      * - hysteresis, after 20 mV and after full scale
+        - 1.9219 and 1.125 mV
+        - 1.9219 and 1.125 mV
+        - 400 / 153
+      * - regeneration, overdrive and latch time constant
+        - 0.054911 mV, 92.39 ps
+        - 0.054911 mV, 92.388 ps
+        - 426 / 160
+      * - offset of comparator 7 with no mismatch
+        - -1.4188 mV
+        - -1.4188 mV
+        - 102 / 42
+      * - calmux, largest flip-code gap
+        - 0
+        - 0
+        - 300 / 74
+      * - model bench, nominal draw, thresholds and trim weights
+        -
+        - within 0.03 mV
+        - 73 / 36
+
+   A mismatch draw cannot be compared one to one, because the two netlists hold different
+   instances. On Magic's netlist every finger took its own draw, which averages the kit's
+   per-instance L and W mismatch (4 and 2 nm) over the fingers and understates it. On the
+   merged netlist each schematic instance takes one draw, which is how the kit's mismatch is
+   calibrated, so the offset row on the merged netlist is the figure the kit predicts. The
+   trim rows keep one draw per unit. The offset and trim rows of the sign-off are given in
+   `Sign-off run time`_.
+
 Logic
 -----
 
@@ -500,7 +561,8 @@ Offset search cost
    The offset bench's nine transients cost about 80 s a sample on the extracted slice. The
    search window is now 64 mV either side of the taps with eight steps (0.5 mV), and reltol
    is 1e-3. On one mismatch draw of the first drawn slice at tt both tolerances gave the same
-   threshold, 186.75 mV (scratch runs). A run now takes about 67 s at tt.
+   threshold, 186.75 mV (scratch runs). A run then took about 67 s at tt. With the merged
+   slice and the sources altered in place (below) a draw takes about 18 s at tt.
 
 Search windows that missed the drawn slice
    The hysteresis and regeneration benches searched within 6 and 4 mV of the taps. The
@@ -517,7 +579,7 @@ Control-language conditions that read false
 Device currents lost on reset
    In the start-up bench the ``save`` of the reference device's current was cleared by the
    ``reset`` between the two ramps, so the current read as a scalar and the measure failed.
-   The ``save`` now follows each ``reset``.
+   The ramp is now altered in place with no reset, and one ``save`` serves both ramps.
 
 Checks that could not fail
    Four benches passed on a broken circuit. A slice that never flips ended every offset
@@ -553,3 +615,106 @@ A planted fault the model could not see
    offsets. The DNL after calibration stayed at 0.05 and 0.09 LSB (model bench, two draws at
    tt, scratch). A ladder segment drawn at twice its length is a slip that calibration cannot
    correct, and it gave a DNL of 0.31 LSB at tt (model bench, nominal, scratch).
+
+Bench run time
+--------------
+
+Options undone by reset
+   The offset, hysteresis, regeneration and start-up benches stepped their searches with
+   ``alterparam`` and ``reset``. A reset builds the circuit again from the deck, so the
+   ``option`` line of the control block held for the first analysis only, and every search
+   transient ran with ngspice's defaults, the trapezoidal rule at reltol 1e-3, where the decks
+   named gear. The benches now alter their sources in place and set the options they run with.
+   Against gear at reltol 1e-5 the trapezoidal rule at 1e-3 gave the same four hysteresis
+   thresholds and came within 0.2 ps of margin and 0.6 ps of latch time constant in the
+   regeneration bench, while gear at 1e-4 moved one hysteresis threshold by a search step
+   (0.047 mV) for 35 to 80 % more time (scratch runs at tt). The offset, hysteresis and
+   regeneration searches therefore keep the trapezoidal rule at 1e-3, and their figures are
+   those signed off before. The start-up bench keeps gear at 1e-4, which now holds for both
+   ramps. Its figure at tt moved from 0.0255 to 0.0251 us, within its 1 ns step.
+
+Searches that read the kit again
+   A reset also parses the kit's libraries again, about 1.3 s with one slice. The offset bench
+   did it 8 times a run, the hysteresis bench 32, the regeneration bench 34 and the slice trim
+   bench once a code. The searches now alter the input sources (the PWL waves are held in
+   vectors) and the trim bits in place, and the offset and hysteresis benches read the taps
+   from the operating point that starts their last transient. ``alterparam`` received its
+   values as text with six significant digits, while the sources now get full precision. That
+   moves the regeneration margin by 0.02 ps at tt, and with the rounding put back the new
+   bench gives the old figures exactly. Offset on two draws, hysteresis and the 32 slice trim
+   thresholds are unchanged. A bare ``vdd`` in the control block reads the node vector once
+   an analysis has run, so the decks use ``const.vdd``.
+
+Truncation tolerance with XSPICE
+   ngspice lowers trtol from 7 to 1 when the circuit holds an XSPICE device, so the codes and
+   converter benches, which run the logic through d_cosim, rejected one time point in five
+   (991 rejected and 3555 accepted over 16 conversions). ``set xtrtol=7`` restores it, which
+   leaves 24 rejected points and the same codes. The logic smoke deck sets it too.
+
+Maximum step of the converter benches
+   With trtol restored the converter steps at its maximum most of the time. At 15 ps the 128
+   codes at tt are the same as at 10 ps, SNDR stays at 19.18 dB and power moves from 19.089 to
+   19.097 mW. At 20 ps one code of 128 changed, so the converter keeps 15 ps. The codes bench
+   holds its inputs at code centres and reads the same 24 codes at 20 ps.
+
+Changes measured and not taken
+   - A larger maximum step in the settling and hold benches saved under 10 % and moved the
+     settling error by 0.014 mV and the full-scale error by 0.014 points. A 20 ps step made the
+     shift bench slower.
+   - KLU ran 16 conversions 20 % slower than the default solver.
+   - Skipping the plain Newton start of each operating point (``noopiter``) saved 10 to 28 %
+     in the latch searches with the same figures at tt. In the shift bench it changed the
+     states the seven latches took in the operating point and moved shift4 from 1.94 to
+     2.12 mV, so no latch bench uses it. The shift figure depends on that state (open).
+   - The trim and shift benches reset once each. Altering in place saved nothing measurable
+     there, so they keep their reset.
+   - The trapezoidal rule in the model's dynamics deck took longer than gear and moved a held
+     level by 0.3 mV (scratch run at tt), so that deck keeps gear.
+
+The table gives each changed bench's CPU at tt, in seconds of one ngspice thread, with the
+figures before and after (scratch runs on the merged slice, before and after side by side,
+three runs at a time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+     - Figures
+   * - converter, transistor record
+     - 1168
+     - 686
+     - 128 codes identical, SNDR 19.177 dB, power 19.089 to 19.097 mW
+   * - codes
+     - 350
+     - 201
+     - 24 readings identical, 0 code errors
+   * - offset, per draw
+     - 24.9
+     - 18.4
+     - -0.334 and 1.897 mV on two draws, identical
+   * - hysteresis
+     - 112
+     - 99
+     - 1.9219 and 1.125 mV, identical
+   * - regeneration
+     - 118
+     - 106
+     - margin at 1 mV 254.228 to 254.208 ps, time constant 92.388 to 92.401 ps, overdrive
+       0.0549 mV identical
+   * - slice trim
+     - 36
+     - 24
+     - 32 thresholds identical, step 3.8613 mV
+   * - start-up
+     - 190
+     - 199
+     - 0.0255 to 0.0251 us
+
+Each changed search was tried once on its own failing case (scratch copies at tt). With the
+slice output stuck low, the offset bench ends both draws at the window edge and prints no
+offset, the hysteresis bench prints no figure, and the regeneration bench fails on its
+``edge_time`` measure, which voids the run. With the sign bit never set the slice trim bench
+fails its measure and the run is void. With t4 and t5 swapped at the bias the start-up bench
+reads a bias ratio of 1.23 and prints no figure.

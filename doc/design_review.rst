@@ -352,3 +352,135 @@ of the whole core at tt. No mismatch was simulated in that review.
      - none
      - None.
      - startup and bias_stability rows.
+
+Review of the drawn slice, the model and the logic
+--------------------------------------------------
+
+The landing with the drawn slice, the model, the calibration logic and its flow was read as
+netlists, layout, RTL and model code, with short runs at tt on copies: the hysteresis bench
+with chosen couplings removed from the extracted slice, the model bench with every figure
+recomputed by independent code, the logic bench on mutants, timing sessions on the flow's
+layout and profiles of the converter, offset, trim and model decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Hysteresis of the drawn slice, 1.92 mV at tt and 2.53 mV at ff_hot against 0.14 mV on
+       the schematic. mp couples 3.41 fF to po and mn 3.35 fF to pn along 51 um of side-by-side
+       metal 3 risers, so the master's reset swing pushes po - pn against the last decision.
+     - serious
+     - Not fixed yet. Rpo and Rpn must move beside the preamplifier, and the remaining 1.25 mV
+       must still be found.
+     - hysteresis row on the extracted slice at every corner, which stands in the pending list.
+       The fix is not covered yet.
+   * - D2
+     - Tracks are mirrored only in their risers: po carries 47.4 fF of wiring and pn 42.5 fF,
+       sp 13.2 um of channel track and sn 0.8 um, ts is routed on one side only.
+     - serious
+     - Not fixed yet. A mirrored sink row and mirrored tracks for every differential net and
+       tail.
+     - Not covered yet. The printed list of mirror-pair capacitance differences does not exist
+       yet. offset_mean (stretch) prints the mean offset on the extracted slice.
+   * - D3
+     - The preamplifier is slow on the drawn slice (po and pn run the whole slice height,
+       about 170 ps of decay), so full-scale memory reads 1.125 mV against 0.5 mV.
+     - serious
+     - Not fixed yet. It follows the D1 placement.
+     - full_scale_memory (stretch, printed) and regeneration rows on the extracted slice. The
+       fix is not covered yet.
+   * - D4
+     - The saturation row counts slave and output pairs while they switch and samples a 25 ps
+       grid, so it cannot tell a tail in triode from a latch doing its job.
+     - moderate
+     - Not fixed yet. Instants from events, by device role.
+     - slice_saturation row, which stands in the pending list. Not covered yet.
+   * - D5
+     - Every finger of the drawn slice was its own device in the extracted netlist, 3 to 5
+       times slower than the schematic. Fingers merged as ng = N lose the kit's outer gate
+       fringe, which it divides by ng.
+     - serious
+     - The sign-off simulates Magic's netlist with the fingers of each schematic instance
+       merged as ng = 1 and m = N (``make extracted``), every capacitor kept. The shortfall on
+       the schematic blocks is quantified in the design notes and left in the schematics.
+     - the slice's short benches at tt on both netlists and a scratch run of settle and hold
+       with the full fringe at every corner (design notes, "Every finger extracted as its own
+       device" and "Gate fringe of multi-finger devices"); LVS and the layout faults in the
+       sign-off.
+   * - D6
+     - CI took 96 of its 120 minutes on 8 cores. ngspice cut trtol to 1 in every deck with an
+       XSPICE device, and the searches re-read the kit with ``reset`` at every step.
+     - serious
+     - ``set xtrtol=7``, ``alter`` on the sources in every search and the other bench changes
+       in the design notes, each shown to move no figure beyond its resolution.
+     - CI time and the CPU table of every bench and fault in the design notes
+       ("Sign-off run time").
+   * - D7
+     - The model's draw n mixes two draws: the threshold deck and the dynamics deck
+       instantiate different blocks in different orders, and the kit's mismatch stream follows
+       instance order. The dynamics deck loads the buffer with a typed 363 fF.
+     - serious
+     - Not fixed yet.
+     - Not covered yet.
+   * - D8
+     - The model's thresholds are DC offsets with the master transparent, 2.90 mV sigma against
+       6.51 mV clocked, so DNL and INL before calibration read 0.15 to 0.19 LSB where about
+       0.4 LSB is expected, and the clocked shift between calibration and conversion is left
+       out.
+     - serious
+     - Not fixed yet.
+     - Not covered yet. The datasheet states that the figures before calibration are
+       optimistic.
+   * - D9
+     - model_agreement cannot fail for real model errors: a 10 % gain error reads 0.86 dB
+       better and a slice 20 mV off moves SNDR by 0.13 to 0.62 dB.
+     - serious
+     - Not fixed yet. A row of differing codes between the transistor and model records.
+     - Not covered yet.
+   * - D10
+     - The model's buffer settles 280 times better than the circuit (0.0095 mV 250 ps into
+       hold against 1.44 to 2.71 mV), and several parameters are typed stand-ins.
+     - moderate
+     - Not fixed yet.
+     - Not covered yet.
+   * - D11
+     - The logic bench accepted any trim within one code of the expected one, so a search that
+       skips its last step (every even code one high, 1336 cycles) and a majority of 14 (a 7 to
+       7 tie counted high) both passed with 0 failures.
+     - serious
+     - Each trim is judged from its residual: the code found reads high and the next code low
+       within half the hysteresis plus four noise sigma, with the range ends judged on their
+       inner side. A directed vote test with 6, 7, 8, 9 and 15 ones. Exact cycles of cal_en
+       (1032) and cal_done (1504).
+     - logic_bench row and the planted fault search_skips_last_step (30 failures). A majority
+       of 7 of 15 and 14 votes were tried once on copies (22 and 38 failures).
+   * - D12
+     - The first 4 codes after cal_done came from decisions on the calibration taps (5 5 4 4 7 7
+       with the input at code 7).
+     - moderate
+     - cal_done rises 16 clk_logic cycles after cal_en falls. The code follows cal_en by 5
+       cycles in the model.
+     - logic_bench row. Every case holds the input at code 0 and checks the first 8 codes from
+       cal_done on. A copy with cal_done 4 cycles after cal_en failed it in all 9 cases.
+   * - D13
+     - A comparator beyond the trim reach ended at -16 or +15, but -16 was never tried, so 60 mV
+       (in reach) and 70 mV (beyond it) read alike and no pin told them apart.
+     - moderate
+     - A sixth step holds every trim at its result and votes again. cal_range[6:0] is set when
+       the end code still decides outwards.
+     - logic_bench row. beyond_reach checks every flag set, trim_limit_high checks that the
+       flags of the in-reach comparators at -16 stay low, and the vote test checks set and
+       clear at both ends (cal_range held low on a copy: 8 failures). The reset_unknowns row
+       covers the new pins.
+   * - D14
+     - An ideal quantiser fits the transistor records at 98 to 107 % of full scale, while the
+       hold bench implies 95.2 to 100.8 %, and the model samples on the ideal edge.
+     - moderate
+     - Not fixed yet.
+     - Not covered yet. The full_scale row stands in the pending list.
