@@ -39,6 +39,16 @@ proc run_tool {log args} {
     }
 }
 
+# Compiles one testbench and runs it, and returns its log.
+proc simulate {name top sources {options {}} {plusargs {}}} {
+    global run
+    set vvp [file join $run $name.vvp]
+    set log [file join $run $name.log]
+    run_tool [file join $run ${name}_compile.log] iverilog -g2012 {*}$options -s $top -o $vvp {*}$sources
+    run_tool $log vvp -n $vvp {*}$plusargs
+    return $log
+}
+
 # Takes the last value printed as "name = integer" in a log.
 proc figure {log name} {
     set handle [open $log]
@@ -57,11 +67,7 @@ proc figure {log name} {
 }
 
 # RESET TEST
-set vvp [file join $run reset.vvp]
-set log [file join $run reset.log]
-run_tool [file join $run reset_compile.log] iverilog -g2012 -Wall -s reset_tb -o $vvp \
-    [file join $root tests logic reset_tb.sv] {*}$rtl
-run_tool $log vvp -n $vvp
+set log [simulate reset reset_tb [list [file join $root tests logic reset_tb.sv] {*}$rtl] -Wall]
 set unknown_outputs [figure $log unknown_outputs]
 set failures [figure $log sequence_failures]
 if {[figure $log reset_checks] < 100} {
@@ -70,11 +76,7 @@ if {[figure $log reset_checks] < 100} {
 puts "reset test: $unknown_outputs unknown output bits, $failures sequence failures"
 
 # VOTE TEST
-set vvp [file join $run votes.vvp]
-set log [file join $run votes.log]
-run_tool [file join $run votes_compile.log] iverilog -g2012 -Wall -s votes_tb -o $vvp \
-    [file join $root tests logic votes_tb.sv] {*}$rtl
-run_tool $log vvp -n $vvp
+set log [simulate votes votes_tb [list [file join $root tests logic votes_tb.sv] {*}$rtl] -Wall]
 set count [figure $log failures]
 if {[figure $log checks] < 40} {
     fail "the vote test made too few checks, see $log"
@@ -92,11 +94,8 @@ foreach {name file plusargs} $cases {
     if {![file readable $parameters]} {
         fail "case file $parameters is missing"
     }
-    set vvp [file join $run $name.vvp]
-    set log [file join $run $name.log]
-    run_tool [file join $run ${name}_compile.log] iverilog -g2012 -s calibration_tb -o $vvp \
-        "-DCASE_FILE=\"$parameters\"" [file join $root tests logic calibration_tb.sv] $model {*}$rtl
-    run_tool $log vvp -n $vvp {*}$plusargs
+    set log [simulate $name calibration_tb [list [file join $root tests logic calibration_tb.sv] $model {*}$rtl] \
+        [list "-DCASE_FILE=\"$parameters\""] $plusargs]
     set count [figure $log failures]
     if {[figure $log checks] < 30} {
         fail "case $name made too few checks, see $log"
