@@ -276,6 +276,66 @@ A full settling walk is too long for CI
    34, 45, 57 and 68 of the walk. These matched scratch runs of all 64 holds within about
    0.1 mV; the worst hold is 4 to 12 steps past the peak.
 
+Gate fringe of multi-finger devices
+   The kit divides the outer gate fringe of its MOS models by the finger count, while PSP
+   already multiplies the fringe of one finger by it. A schematic device written with ng = N
+   therefore has 1/N of the gate-to-source and gate-to-drain fringe of N drawn fingers. The
+   fringe is about 0.2 fF per um of width for NMOS and 0.1 fF per um for PMOS, so the buffer
+   pair device (170 um, 34 fingers) misses 16.5 fF on each of Cgs and Cgd (Cgd 62.3 against
+   78.8 fF at tt), the T/H switch 4.0 fF and the buffer tail 230 fF. Written as ng = 1 and
+   m = N, with w per finger and as, ad, ps and pd per copy from the kit's own formulas, a
+   device has the full fringe, and its current, gm, gds and junction capacitances agree with
+   the ng form to every printed digit. The extracted slice is already merged this way.
+
+   We rewrote every device with ng above 1 in the T/H, buffer, clock driver and bias in this
+   form and repeated the settle and hold benches at every corner (scratch runs). Each held
+   node gains about 43 fF on roughly 300 fF.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure, ng form to full fringe
+        - tt
+        - ss_cold
+        - ff_hot
+      * - Track bandwidth (GHz)
+        - 3.79 to 3.32
+        - 2.83 to 2.48
+        - 4.31 to 3.76
+      * - Settling error (mV)
+        - 2.82 to 2.68
+        - 1.44 to 1.63
+        - 2.54 to 2.66
+      * - Input-referred full scale (%)
+        - +1.52 to +1.43
+        - -0.78 to +1.15
+        - +5.06 to +5.17
+      * - Buffer saturation margin (mV)
+        - 166 to 160
+        - 96 to 97
+        - 64 to 58
+      * - Return to track after clk_latch (ps)
+        - 68 to 82
+        - 93 to 112
+        - 52 to 63
+
+   The track bandwidth falls by 12 to 13 % at every corner and still gives 2.8 times the
+   0.88 GHz that the track bandwidth equation needs at ss_cold. The settling error moves by
+   0.2 mV at most. The larger overlap of the switch pulls the held common mode down by another
+   5 to 9 mV, which costs the pair device 6.6 mV of margin in hold at ff_hot. The extra load on
+   clk_th delays its rising edge, so the T/H returns to track 10 to 19 ps later after the latch
+   clock. The clock driver's own fringe delays every clock edge by about 20 ps and adds 0.16 to
+   0.21 mW.
+
+   The full scale at ss_cold moves by 1.9 points. It follows the fall time of clk_th, which
+   grows from 28.8 to 35.2 ps (80 to 20 %, ss_cold), and about half of the shift comes from the
+   clock driver. Moving the bench's input steps 150 ps later changed it by less than 0.01
+   points. ff_hot stays outside the window.
+
+   No row changes its verdict, so the T/H, buffer, clock driver and bias keep the ng form
+   for now. The front end is the next block to be drawn, and its merged extraction will
+   carry the full fringe, as the slice's does.
+
 Slice layout
 ------------
 
@@ -398,6 +458,19 @@ Every finger extracted as its own device
         - within 0.03 mV
         - 73 / 36
 
+   The settling bench, whose row stands on the schematic T/H and buffer with seven slices as
+   the load, is the exception: 2.7073 mV on Magic's netlist against 2.8184 mV on the merged
+   one at tt, and 11.696 against 11.742 mW of slice power (scratch runs of the same tree, the
+   same with a 5 ps maximum step). A single slice in the offset deck is identical on both to
+   seven digits, with the master latched fully or near its threshold. In the seven-slice deck
+   the difference is in slices 2 and 3, whose inputs pass close to their thresholds: their
+   slave tails and outputs settle into a different decision pattern. Merging the fingers of
+   any one of Mtm, Mta and Mtb, Mq1 and Mq2, or Mkm2 alone on Magic's netlist gave exactly the
+   merged netlist's slice current, while merging the bias devices or the cross-coupled pair
+   gave exactly Magic's (6 ns scratch runs at reltol 1e-5). The two figures are therefore two
+   states of the same circuit that a small perturbation selects, and the settling figure
+   carries about 0.1 mV of this on either netlist.
+
    A mismatch draw cannot be compared one to one, because the two netlists hold different
    instances. On Magic's netlist every finger took its own draw, which averages the kit's
    per-instance L and W mismatch (4 and 2 nm) over the fingers and understates it. On the
@@ -470,6 +543,45 @@ Flow: therm hold against the tree
    flow now tries each pair of port buffer and delay cell and keeps the one that leaves the
    most slack on the worse of setup and hold at both corners. ``insert_buffer`` without a
    buffer name crashes this OpenROAD, so the script always names it.
+
+Trims judged within one code
+   The logic bench accepted any trim within one code of the expected one, so a search that
+   skipped its last step and a majority of 14 that counted a 7 to 7 tie high both passed with
+   no failure. The bench now judges each trim from its residual. The code found must read high
+   and the next code low within half the hysteresis plus four noise sigma of the case, and the
+   range ends are judged on their inner side only. A directed vote test drives exactly 6, 7, 8,
+   9 and 15 ones into the counted samples and sets the samples either side of the window against
+   the majority, so a window one sample off also fails. Every case checks that cal_en rises at
+   clk_logic cycle 1032 and cal_done at 1504. The planted skip of the last step gives 30
+   failures, a majority threshold of 7 gives 22 and 14 votes give 38. The vote test first waited
+   for calibration clock edges without a limit and hung when the search stopped early, so every
+   wait now ends in a counted failure.
+
+Stale codes after cal_done
+   cal_done rose with the last trim, while the first four codes after it still came from
+   decisions on the calibration taps (5 5 4 4 with the input at code 7). In the model the code
+   follows cal_en by five clk_logic cycles. cal_done now rises four calibration clock cycles
+   (16 clk_logic cycles) after cal_en falls, so every code from the cal_done edge on comes from
+   a conversion with the final trims, with 11 cycles to spare in the model. The logic bench holds
+   the input at code 0 through calibration and checks the first eight codes from cal_done on.
+
+Offsets beyond the trim reach
+   A comparator beyond the reach ended at -16 or +15, but the search never tried -16, so an
+   offset of 60 mV (in reach) and one of 70 mV (beyond it) ended alike and no pin told them
+   apart. A sixth step now holds every trim at its result and votes once more, and cal_range is
+   set for a comparator whose end code still decides towards the outside (low at -16 or high at
+   +15). The step costs 76 clk_logic cycles. The beyond_reach case checks that every flag is set,
+   and trim_limit_high, whose comparators 2 and 6 end at -16 with residuals of -3.2 and -2.4 mV,
+   checks that theirs stay low. A flag whose end-code residual lies within the tolerance is not
+   judged.
+
+Flow: delay cells for a reset release that cannot come
+   The hold multicycle on the reset release into the calibration clock's synchroniser left the
+   removal check at a cal_clk edge that coincides with the release. cal_clk is held low through
+   reset and rises two clk_logic cycles after the release, so that edge never comes. After the
+   clock tree the check missed by 0.73 ns and the repair inserted two dlygate4sd3_1. Removal is
+   now checked against the cal_clk edge two cycles before the release, the nearest one a running
+   count could have made, and the repair finds no hold violation.
 
 Model
 -----
@@ -718,3 +830,148 @@ offset, the hysteresis bench prints no figure, and the regeneration bench fails 
 ``edge_time`` measure, which voids the run. With the sign bit never set the slice trim bench
 fails its measure and the run is void. With t4 and t5 swapped at the bias the start-up bench
 reads a bias ratio of 1.23 and prints no figure.
+
+Sign-off run time
+-----------------
+
+``.ci/run`` on a clean clone of commit 0f61c16 with an empty HOME took 29 minutes 42 s on
+8 cores and 191 CPU-minutes in all (``/usr/bin/time`` around the whole run, builds, tests
+and the flow included), against 96 minutes before the slice was merged and the benches
+changed. That meets the 30 minutes aimed at, while the CPU stays above the 150 minutes we
+aim for (240 allowed). The longest single run is the converter at tt, 674 s with its model
+run. The table below comes from the same run, written by ``scripts/run_times.tcl`` from the
+run folders. A run's time is taken from its command file to the last write of its log. The
+sign-off ran eight runs at a time on 8 cores, and the comparator's configuration added up to
+three more in its first two minutes, so the times are close to each run's CPU time. A
+fault's time is its build and the runs of its rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench or fault
+     - Runs
+     - Seconds a run
+     - Minutes in all
+   * - doovik model
+     - 123
+     - 22
+     - 45.2
+   * - doovik offset
+     - 120
+     - 21
+     - 42.7
+   * - doovik converter
+     - 3
+     - 652
+     - 32.6
+   * - doovik trim_mismatch
+     - 42
+     - 15
+     - 10.8
+   * - doovik startup
+     - 3
+     - 182
+     - 9.1
+   * - doovik fault crossed_cal_mux
+     - 3
+     - 178
+     - 8.9
+   * - doovik settle
+     - 3
+     - 176
+     - 8.8
+   * - doovik hold
+     - 3
+     - 134
+     - 6.7
+   * - doovik regeneration
+     - 3
+     - 106
+     - 5.3
+   * - doovik hysteresis
+     - 3
+     - 95
+     - 4.7
+   * - doovik flow
+     - 1
+     - 237
+     - 4.0
+   * - doovik calmux
+     - 3
+     - 74
+     - 3.7
+   * - doovik codes
+     - 1
+     - 169
+     - 2.8
+   * - doovik fault swapped_taps
+     - 1
+     - 163
+     - 2.7
+   * - doovik fault ladder_segment_long
+     - 3
+     - 40
+     - 2.0
+   * - doovik trim
+     - 3
+     - 33
+     - 1.7
+   * - comparator slice_trim
+     - 3
+     - 24
+     - 1.2
+   * - doovik stability
+     - 3
+     - 15
+     - 0.8
+   * - doovik saturation
+     - 3
+     - 9
+     - 0.5
+   * - doovik logic
+     - 1
+     - 20
+     - 0.3
+   * - doovik fault search_skips_last_step
+     - 1
+     - 20
+     - 0.3
+   * - doovik fault search_wrong_way
+     - 1
+     - 20
+     - 0.3
+   * - comparator fault latch_gates_on_drains
+     - 1
+     - 9
+     - 0.1
+   * - all
+     -
+     -
+     - 195.2
+
+The model and offset rows, with 123 and 120 runs, take 45 % of the time. The figures of the
+sign-off that bear on the merged slice's mismatch draws are below, against the sign-off of
+ea9debf on Magic's netlist (different draws, so only the spread can be compared). The
+sigma of a 40-draw estimate is itself uncertain by about 11 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Magic's netlist, tt / ss_cold / ff_hot
+     - Merged, tt / ss_cold / ff_hot
+   * - offset sigma, 40 draws
+     - 7.18 / 7.16 / 8.09 mV
+     - 7.49 / 5.49 / 10.65 mV
+   * - trim reach under mismatch, worst of 14 draws
+     - 48.99 mV at ss_cold
+     - 53.1 / 48.7 / 57.7 mV
+   * - largest carry step under mismatch, worst of 14 draws
+     - 4.64 mV at ff_hot
+     - 4.16 / 3.91 / 4.48 mV
+
+The offset sigma at ff_hot rose by 32 %, more than the estimate's own spread. We expect the
+per-instance L and W mismatch, which Magic's netlist averaged over the fingers, to be the
+cause, but no split by stage has been run on the merged slice. The trim
+reach under mismatch at ss_cold is 0.7 mV above its 48 mV limit, as it was 1 mV above it
+before.

@@ -409,18 +409,19 @@ layout and profiles of the converter, offset, trim and model decks.
      - The sign-off simulates Magic's netlist with the fingers of each schematic instance
        merged as ng = 1 and m = N (``make extracted``), every capacitor kept. The shortfall on
        the schematic blocks is quantified in the design notes and left in the schematics.
-     - the slice's short benches at tt on both netlists and a scratch run of settle and hold
-       with the full fringe at every corner (design notes, "Every finger extracted as its own
-       device" and "Gate fringe of multi-finger devices"); LVS and the layout faults in the
-       sign-off.
+     - the slice's short benches at tt on both netlists, equal within their resolution, and
+       the settling bench, 0.11 mV apart through a decision pattern of two slices, and a
+       scratch run of settle and hold with the full fringe at every corner (design notes,
+       "Every finger extracted as its own device" and "Gate fringe of multi-finger devices");
+       LVS and the layout faults in the sign-off of 0f61c16.
    * - D6
      - CI took 96 of its 120 minutes on 8 cores. ngspice cut trtol to 1 in every deck with an
        XSPICE device, and the searches re-read the kit with ``reset`` at every step.
      - serious
      - ``set xtrtol=7``, ``alter`` on the sources in every search and the other bench changes
        in the design notes, each shown to move no figure beyond its resolution.
-     - CI time and the CPU table of every bench and fault in the design notes
-       ("Sign-off run time").
+     - CI time (30 minutes on 8 cores, 191 CPU-minutes) and the CPU table of every bench and
+       fault from the sign-off of 0f61c16 in the design notes ("Sign-off run time").
    * - D7
      - The model's draw n mixes two draws: the threshold deck and the dynamics deck
        instantiate different blocks in different orders, and the kit's mismatch stream follows

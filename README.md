@@ -34,53 +34,55 @@ SNDR, DNL and INL after calibration over 40 draws at every corner. The datasheet
 `doc/datasheet.rst`.
 
 The slice is drawn in KLayout Python (`layout/comparator.py`, `make layout` writes
-`build/layout/comparator.gds`). It is extracted with capacitance and stands in every bench
-that holds a comparator; the other blocks are simulated as schematics with estimated wire
-loads.
+`build/layout/comparator.gds`). Magic extracts it with capacitance, and `make extracted`
+merges the fingers of each schematic instance back into m copies
+(`build/layout/comparator.spice`), which keeps every capacitor and the kit's full gate fringe
+at a third of the simulation time. That netlist stands in every bench that holds a
+comparator; the other blocks are simulated as schematics with estimated wire loads.
 
 ![Comparator slice layout](doc/layout_comparator.png)
 
 ## Results
 
-Figures from the sign-off of commit ea9debf, `.ci/run` on a clean clone with an empty HOME on
-2026-12-21 (96 minutes on 8 cores), except the model rows, which come from `signoff sim` of
-the model bench with 40 draws at every corner on commit 3f429b5. That commit fixed the model
-bench's reading of the latch time constant, which had left 4 of the sign-off's 120 draws
-without a value. Every bench that holds a comparator simulates the drawn slice, extracted
-with capacitance. The T/H, buffer, ladder, bias and clock driver are schematics with
-estimated wire loads. The datasheet (`doc/datasheet.rst`) has every row with its source;
-rows marked pending are in `signoff/pending` with their reasons.
+Figures from the sign-off of commit 0f61c16, `.ci/run` on a clean clone with an empty HOME on
+2026-12-21 (30 minutes on 8 cores). Every bench that holds a comparator simulates the drawn
+slice, extracted with capacitance and its fingers merged. The T/H, buffer, ladder, bias and
+clock driver are schematics with estimated wire loads. The datasheet (`doc/datasheet.rst`)
+has every row with its source; rows marked pending are in `signoff/pending` with their
+reasons.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| SNDR near Nyquist after calibration, worst of 40 draws (model) | >= 17 dB | 19.19 dB | 18.99 dB | 19.38 dB |
-| DNL after calibration, worst of 40 draws (model) | <= 0.15 LSB | 0.085 LSB | 0.058 LSB | 0.101 LSB |
-| INL after calibration, worst of 40 draws (model) | <= 0.15 LSB | 0.085 LSB | 0.058 LSB | 0.083 LSB |
-| DNL before calibration, worst of 40 draws (model) | printed | 0.157 LSB | 0.152 LSB | 0.190 LSB |
-| Calibration time from reset release (model and logic) | <= 4096 cycles | 1413 | 1413 | 1413 |
-| SFDR near Nyquist, worst of 40 draws (model) | >= 24 dBc, stretch | 25.23 dBc | 24.25 dBc | 26.13 dBc |
-| SNDR near Nyquist at 1.25 GS/s, worst of 40 draws (model) | >= 16 dB, stretch | 19.21 dB | 19.12 dB | 19.30 dB |
-| Model SNDR against transistors at 117 MHz | <= 1.5 dB | 0.04 dB | 0.57 dB | 0.06 dB |
+| SNDR near Nyquist after calibration, worst of 40 draws (model) | >= 17 dB | 19.21 dB | 18.92 dB | 19.33 dB |
+| DNL after calibration, worst of 40 draws (model) | <= 0.15 LSB | 0.069 LSB | 0.067 LSB | 0.086 LSB |
+| INL after calibration, worst of 40 draws (model) | <= 0.15 LSB | 0.063 LSB | 0.063 LSB | 0.083 LSB |
+| DNL before calibration, worst of 40 draws (model) | printed | 0.186 LSB | 0.168 LSB | 0.222 LSB |
+| Calibration time from reset release (model and logic) | <= 4096 cycles | 1505 | 1505 | 1505 |
+| SFDR near Nyquist, worst of 40 draws (model) | >= 24 dBc, stretch | 25.42 dBc | 23.91 dBc (missed) | 26.17 dBc |
+| SNDR near Nyquist at 1.25 GS/s, worst of 40 draws (model) | >= 16 dB, stretch | 19.29 dB | 19.04 dB | 19.36 dB |
+| Model SNDR against transistors at 117 MHz | <= 1.5 dB | 0.03 dB | 0.58 dB | 0.07 dB |
 | Wrong codes at code centres (function_tt) | 0 | 0 | | |
 | SNDR, 117.1875 MHz, 128 conversions, trims at mid-code | >= 15 dB | 19.18 dB | 18.49 dB | 19.63 dB |
 | Missing codes in the same record | 0 | 0 | 0 | 0 |
-| Power, supply and references, 1 GS/s (logic adds 2.11 mW) | <= 26 mW | 19.09 mW | | |
-| Buffer settling error 250 ps into hold | <= 7.5 mV | 2.71 mV | 1.44 mV | 2.59 mV |
-| Slice offset sigma before trim, 40 draws | <= 12 mV | 7.18 mV | 7.16 mV | 8.09 mV |
+| Power, supply and references, 1 GS/s (logic adds 2.17 mW) | <= 26 mW | 19.10 mW | | |
+| Buffer settling error 250 ps into hold | <= 7.5 mV | 2.82 mV | 1.44 mV | 2.54 mV |
+| Slice offset sigma before trim, 40 draws | <= 12 mV | 7.49 mV | 5.49 mV | 10.65 mV |
 | Trim reach, worst of comparators 1, 4, 7 | >= 48 mV | 56.9 mV | 52.7 mV | 61.8 mV |
+| Trim reach under mismatch, worst of 14 draws of comparators 1, 4, 7 | >= 48 mV | 53.1 mV | 48.7 mV | 57.7 mV |
 | Largest trim step, worst of comparators 1, 4, 7 | <= 5 mV | 3.87 mV | 3.59 mV | 4.23 mV |
-| Bias start-up, worse of 100 ns and 10 us ramps | <= 1 us | 0.026 us | 0.045 us | 0.003 us |
+| Bias start-up, worse of 100 ns and 10 us ramps | <= 1 us | 0.025 us | 0.045 us | 0.003 us |
 | Bias loop phase margin | >= 60 deg | 77.5 deg | 78.0 deg | 79.4 deg |
 | Calibration logic: bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
-| Logic flow: violations, setup and hold slack at slow and fast | 0, >= 0, >= 0 | 0, 0.020 ns, 0.095 ns | | |
+| Logic flow: violations, setup and hold slack at slow and fast | 0, >= 0, >= 0 | 0, 0.018 ns, 0.089 ns | | |
 | Slice hysteresis after 20 mV decisions (pending) | <= 1.5 mV | 1.92 mV | 0.47 mV | 2.53 mV |
-| Slice saturation margin (pending) | >= 50 mV | -186 mV | -134 mV | -237 mV |
-| Input-referred full scale of T/H and buffer (pending) | -1 % to +4 % | +1.53 % | -0.78 % | +5.05 % |
+| Slice saturation margin (pending) | >= 50 mV | -177 mV | -129 mV | -243 mV |
+| Input-referred full scale of T/H and buffer (pending) | -1 % to +4 % | +1.52 % | -0.78 % | +5.06 % |
 
 The drawn slice alone (`signoff run signoff/comparator.toml`, same run) gives SIGNOFF PASS: no
 DRC error, an LVS match and its own trim-step row met, on 5583 um2. Every planted fault (a
 swapped tap, a crossed calibration mux, a ladder segment drawn twice as long, a search that
-steps the wrong way, and the latch gates on the drains in the layout) was caught.
+steps the wrong way, a search that skips its last step, and the latch gates on the drains in
+the layout) was caught.
 
 ![Model spectrum near Nyquist after calibration](doc/spectrum_nyquist.png)
 
@@ -93,21 +95,28 @@ Two commands set up everything they need on a fresh machine with the kit, ngspic
 KLayout, Magic, Netgen, Yosys, OpenROAD with its flow scripts and signoff installed:
 
 ```
-make sine    # converts the 117.1875 MHz sine at tt on transistors, writes build/sine/spectrum_tt.png (about 15 CPU-minutes)
+make sine    # builds the RTL, the slice layout and its merged netlist, converts the 117.1875 MHz sine at tt on transistors and writes build/sine/spectrum_tt.png
 make test    # measurement tests and the logic link smoke test
 ```
 
+On a fresh clone with an empty HOME on 8 cores, `make sine` took 10.5 minutes (10.6
+CPU-minutes, one ngspice thread) and then `make test` 40 s. `make layout` alone takes about
+7 s and `make extracted` about 5 s more.
+
 After a sign-off run, `make datasheet` regenerates the datasheet's figure table and plots from
-`build/signoff/doovik`, and `make sndr-sweep` converts sines from 59 MHz to 496 MHz with the
-model of one draw and plots SNDR against input frequency. Neither runs in CI.
+`build/signoff/doovik` (about 5 s), and `make sndr-sweep` converts sines from 59 MHz to 496 MHz
+with the model of one draw and plots SNDR against input frequency (about 5 s of vvp a
+frequency). Neither runs in CI.
 
 The project needs the `signoff` tool, which judges every bench against the locked limits:
 `signoff run signoff/doovik.toml` runs them all at every corner on the extracted slice, and
 `signoff run signoff/comparator.toml` checks the slice's layout (DRC, LVS, extraction and its
-trim step). Only a verdict of SIGNOFF PASS is signed off. `.ci/run` builds the RTL and the
-slice layout, runs `make test`, runs `signoff run` on every configuration in `signoff/` and
-prints `signoff/pending`. `make crossings` runs each block's shortest bench at the crossings
-of the specification's ranges, outside CI (doc/crossings.rst).
+trim step). Only a verdict of SIGNOFF PASS is signed off. `.ci/run` builds the RTL, the slice
+layout and its merged netlist, runs `make test`, runs `signoff run` on every configuration in
+`signoff/` and prints `signoff/pending`. On commit 0f61c16 it took 30 minutes on 8 cores and
+191 CPU-minutes. `make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges, outside CI (doc/crossings.rst); it has not been timed since the
+benches were changed.
 
 ## Layout of the tree
 
