@@ -874,8 +874,8 @@ fault's time is its build and the runs of its rows.
      - 9.1
    * - doovik fault crossed_cal_mux
      - 3
-     - 178
-     - 8.9
+     - 180
+     - 9.0
    * - doovik settle
      - 3
      - 176
@@ -947,7 +947,7 @@ fault's time is its build and the runs of its rows.
    * - all
      -
      -
-     - 195.2
+     - 195.4
 
 The model and offset rows, with 123 and 120 runs, take 45 % of the time. The figures of the
 sign-off that bear on the merged slice's mismatch draws are below, against the sign-off of

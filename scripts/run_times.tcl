@@ -4,10 +4,10 @@ proc fail {message} {
     exit 1
 }
 
-# A run's time runs from the command file that starts it to the last write of its logs. With
-# no more runs than cores it is also the run's CPU time.
+# A run's time runs from the command file that starts it (NAME.log.cmd) to the last write of
+# its logs. With no more runs than cores it is also the run's CPU time.
 proc span {folder {pattern *}} {
-    set starts [glob -nocomplain -directory $folder $pattern.cmd]
+    set starts [glob -nocomplain -directory $folder $pattern.log.cmd]
     if {![llength $starts]} { return {} }
     set first [lindex [lsort -integer [lmap file $starts { file mtime $file }]] 0]
     set last $first
