@@ -829,7 +829,11 @@ slice output stuck low, the offset bench ends both draws at the window edge and 
 offset, the hysteresis bench prints no figure, and the regeneration bench fails on its
 ``edge_time`` measure, which voids the run. With the sign bit never set the slice trim bench
 fails its measure and the run is void. With t4 and t5 swapped at the bias the start-up bench
-reads a bias ratio of 1.23 and prints no figure.
+reads a bias ratio of 1.23 and prints no figure. The decks whose solver settings changed were
+tried too. With comparator 4's output held low the converter bench reads one missing code and
+a model gap of 1.58 dB (SNDR 17.57 dB), and the logic smoke deck with therm4 held low reports
+8 errors (scratch runs at tt). The codes bench's own failing case is the swapped_taps fault,
+caught in the sign-off of 0f61c16.
 
 Sign-off run time
 -----------------
