@@ -59,7 +59,7 @@ ROWS = {
     "trim_reach_mismatch": ("Trim reach with mismatch", SLICE),
     "trim_carry_mismatch": ("Trim carry step with mismatch", SLICE),
     "offset_mean": ("Comparator offset mean before trim", SLICE),
-    "full_scale": ("Input-referred full-scale error", SCHEMATIC),
+    "full_scale": ("Input-referred gain error of T/H and buffer at ±300 mV", SCHEMATIC),
     "buffer_saturation": ("Saturation margin of the buffer", SCHEMATIC),
     "dnl_nominal": ("DNL after calibration, nominal draws", MODEL),
     "slice_trim_step": ("Largest trim step of the slice alone", "drawn slice, own sign-off"),
