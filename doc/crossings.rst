@@ -337,8 +337,9 @@ Track-and-hold and buffer
      lowest. The tail is closest with ss MOS and bcs passives (77 mV), where
      the bcs resistors raise every current.
    - The held common mode moves by 9 mV at most at the sampling edge.
-   - The input-referred full scale leaves the plan's -1 % to +4 % at both hot
-     crossings (+6.3 % at ss_hot, +6.9 % at ff_hot_low) and at ff_cold
+   - The input-referred gain error of T/H and buffer at ±300 mV (fs_error_pct,
+     which does not set the converter's full scale) leaves the plan's -1 % to +4 %
+     at both hot crossings (+6.3 % at ss_hot, +6.9 % at ff_hot_low) and at ff_cold
      (-1.5 %). The buffer's gain follows temperature through Id/gm of its pair,
      and that alone spreads the gain by about 6 % from -20 C to 85 C, more
      than the window allows. The model takes the buffer's transfer at each
@@ -349,7 +350,7 @@ Track-and-hold and buffer
      depends on the decisions before it and on the slice, so it is printed and
      not held to a row yet.
 
-After this run we moved Rs from 2.08 to 2.03 um to recentre the full scale on
+After this run we moved Rs from 2.08 to 2.03 um to recentre that gain on
 the reworked bias, loaded clk_logic as adc_core does, and cut the shift bench's
 clocked part to comparators 1, 4 and 7 to stay within two CPU-minutes. The
 settle, hold and shift benches were then rerun at the crossings on the same
@@ -362,7 +363,7 @@ build/crossings-sampling`` with the notes written to a scratch copy):
 
    * - Corner
      - Settling, mV
-     - Full scale, %
+     - Gain error at ±300 mV, %
      - Margin, mV
      - Shift, mV
      - CM shift, mV

@@ -235,13 +235,15 @@ Settling after the degeneration change
    error rose to 4.7 mV at ss_cold. Cs went up from 490 fF to 1 pF, which brought it to
    2.0 mV.
 
-Full-scale spread over corners (open)
-   The input-referred full scale of T/H and buffer is -0.93, +1.29 and +4.85 % at ss_cold,
-   tt and ff_hot (hold bench, design runs), and -2.3 to +6.1 % at the crossings, against the
-   plan's -1 % to +4 %. The gain is RL/(Rs (1 + eta) + 1/gm). Id RL is pinned by the 0.2 V
-   output common mode, so the gain spreads with Id/gm, which moves by at least n kT/q (about
-   12 mV) from -20 to 85 C, about 6 % of gain against a 5 % window. Three attempts are
-   recorded: injection dummies alone gave +7.2, +3.6 and +12.4 % (scratch, lumped load); a
+Gain spread of T/H and buffer over corners (open)
+   The input-referred gain error of T/H and buffer at ±300 mV, the full_scale row's figure,
+   is -0.93, +1.29 and +4.85 % at ss_cold, tt and ff_hot (hold bench, design runs), and -2.3
+   to +6.1 % at the crossings, against the plan's -1 % to +4 %. It does not set the
+   converter's full scale (Doovik datasheet, Open items). The gain is RL/(Rs (1 + eta) +
+   1/gm). Id RL is pinned by the 0.2 V output common mode, so the gain spreads with Id/gm,
+   which moves by at least n kT/q (about 12 mV) from -20 to 85 C, about 6 % of gain against
+   a 5 % window. Three attempts are recorded: injection dummies alone gave +7.2, +3.6 and
+   +12.4 % (scratch, lumped load); a
    300 and 400 um pair with the well at vdd gave a 1.083 to 1.085 gain ratio between ss_cold
    and ff_hot with only 12 to 26 mV of tail margin at slow MOS with fast passives (scratch DC
    sweeps, rejected); the final design gives the figures above. Changing the share of
@@ -306,7 +308,7 @@ Gate fringe of multi-finger devices
         - 2.82 to 2.68
         - 1.44 to 1.63
         - 2.54 to 2.66
-      * - Input-referred full scale (%)
+      * - Gain error of T/H and buffer at ±300 mV (%)
         - +1.52 to +1.43
         - -0.78 to +1.15
         - +5.06 to +5.17
@@ -327,7 +329,7 @@ Gate fringe of multi-finger devices
    clock. The clock driver's own fringe delays every clock edge by about 20 ps and adds 0.16 to
    0.21 mW.
 
-   The full scale at ss_cold moves by 1.9 points. It follows the fall time of clk_th, which
+   The gain error at ss_cold moves by 1.9 points. It follows the fall time of clk_th, which
    grows from 28.8 to 35.2 ps (80 to 20 %, ss_cold), and about half of the shift comes from the
    clock driver. Moving the bench's input steps 150 ps later changed it by less than 0.01
    points. ff_hot stays outside the window.
@@ -771,8 +773,8 @@ Maximum step of the converter benches
 
 Changes measured and not taken
    - A larger maximum step in the settling and hold benches saved under 10 % and moved the
-     settling error by 0.014 mV and the full-scale error by 0.014 points. A 20 ps step made the
-     shift bench slower.
+     settling error by 0.014 mV and the gain error at ±300 mV by 0.014 points. A 20 ps step
+     made the shift bench slower.
    - KLU ran 16 conversions 20 % slower than the default solver.
    - Skipping the plain Newton start of each operating point (``noopiter``) saved 10 to 28 %
      in the latch searches with the same figures at tt. In the shift bench it changed the

@@ -72,7 +72,8 @@ First review
      - A 300 ohm ladder fed through 10 ohm loses 6 % of its span and over-ranges a
        full-scale input.
      - serious
-     - 2 kohm ladder (1 % loss), full scale centred 2 % high.
+     - 2 kohm ladder (1 % loss), full scale meant to be centred 2 % high (D14 gives where it
+       lies).
      - codes and converter benches feed the ladder through 10 ohm and 1 nH at each end;
        the ladder reads 2.0 kohm at tt. sndr_nyquist row on the model with the same feeds.
    * - R8
@@ -199,10 +200,11 @@ configuration of the converter and run at every corner unless the row says other
      - C4 fixed first; degeneration and Cs resized. The buffer's held transfer (gain, cubic
        term) is measured for the model at every corner and draw, and the ladder is shaped
        against its compression.
-     - full_scale row (-1 % to +4 %), hold bench. Not met at ff_hot (+4.85 % on the
-       schematic, +5.05 % in the sign-off run with the extracted slices) or at three
-       crossings; the analysis and three attempts are in the design
-       notes and the row is in signoff/pending.
+     - full_scale row (the plan's -1 % to +4 %), hold bench, which reads the gain of T/H
+       and buffer at ±300 mV and not the converter's full scale (D14). Not met at ff_hot
+       (+4.85 % on the schematic, +5.06 % with the extracted slices) or at three crossings;
+       the analysis and three attempts are in the design notes and the row is in
+       signoff/pending.
    * - C6
      - Preamplifier gain 1.14 to 1.42, offset sigma 11.24 mV at ff_hot before layout.
      - serious
@@ -483,5 +485,7 @@ layout and profiles of the converter, offset, trim and model decks.
      - An ideal quantiser fits the transistor records at 98 to 107 % of full scale, while the
        hold bench implies 95.2 to 100.8 %, and the model samples on the ideal edge.
      - moderate
-     - Not fixed yet.
-     - Not covered yet. The full_scale row stands in the pending list.
+     - Datasheet corrected; model not yet.
+     - Full scale (8/3)(t7 - t1)/g, hold bench's gain at ±225 mV, model bench's outer taps:
+       583, 563 and 605 mV (sign-off of a44e69a); gain at ±300 mV had overstated it. Model
+       edge not covered yet.

@@ -44,8 +44,8 @@ comparator; the other blocks are simulated as schematics with estimated wire loa
 
 ## Results
 
-Figures from the sign-off of commit 0f61c16, `.ci/run` on a clean clone with an empty HOME on
-2026-12-21 (30 minutes on 8 cores). Every bench that holds a comparator simulates the drawn
+Figures from the sign-off of commit a44e69a, `.ci/run` on a clean clone with an empty HOME on
+2026-12-22 (29 minutes on 8 cores). Every bench that holds a comparator simulates the drawn
 slice, extracted with capacitance and its fingers merged. The T/H, buffer, ladder, bias and
 clock driver are schematics with estimated wire loads. The datasheet (`doc/datasheet.rst`)
 has every row with its source; rows marked pending are in `signoff/pending` with their
@@ -76,7 +76,8 @@ reasons.
 | Logic flow: violations, setup and hold slack at slow and fast | 0, >= 0, >= 0 | 0, 0.018 ns, 0.089 ns | | |
 | Slice hysteresis after 20 mV decisions (pending) | <= 1.5 mV | 1.92 mV | 0.47 mV | 2.53 mV |
 | Slice saturation margin (pending) | >= 50 mV | -177 mV | -129 mV | -243 mV |
-| Input-referred full scale of T/H and buffer (pending) | -1 % to +4 % | +1.52 % | -0.78 % | +5.06 % |
+| Converter full scale from the outer thresholds, against 600 mV peak-to-peak (pending) | the plan's -1 % to +4 % | 583 mV, -2.9 % (missed) | 563 mV, -6.2 % (missed) | 605 mV, +0.9 % |
+| Input-referred gain error of T/H and buffer at ±300 mV, which does not set the full scale (pending) | the plan's -1 % to +4 % | +1.52 % | -0.78 % | +5.06 % (missed) |
 
 The drawn slice alone (`signoff run signoff/comparator.toml`, same run) gives SIGNOFF PASS: no
 DRC error, an LVS match and its own trim-step row met, on 5583 um2. Every planted fault (a
@@ -113,8 +114,8 @@ The project needs the `signoff` tool, which judges every bench against the locke
 `signoff run signoff/comparator.toml` checks the slice's layout (DRC, LVS, extraction and its
 trim step). Only a verdict of SIGNOFF PASS is signed off. `.ci/run` builds the RTL, the slice
 layout and its merged netlist, runs `make test`, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending`. On commit 0f61c16 it took 30 minutes on 8 cores and
-191 CPU-minutes. `make crossings` runs each block's shortest bench at the crossings of the
+`signoff/` and prints `signoff/pending`. On commit a44e69a it took 29 minutes on 8 cores and
+186 CPU-minutes. `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges, outside CI (doc/crossings.rst); it has not been timed since the
 benches were changed.
 
