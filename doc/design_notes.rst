@@ -243,12 +243,11 @@ Gain spread of T/H and buffer over corners (open)
    1/gm). Id RL is pinned by the 0.2 V output common mode, so the gain spreads with Id/gm,
    which moves by at least n kT/q (about 12 mV) from -20 to 85 C, about 6 % of gain against
    a 5 % window. Three attempts are recorded: injection dummies alone gave +7.2, +3.6 and
-   +12.4 % (scratch, lumped load); a
-   300 and 400 um pair with the well at vdd gave a 1.083 to 1.085 gain ratio between ss_cold
-   and ff_hot with only 12 to 26 mV of tail margin at slow MOS with fast passives (scratch DC
-   sweeps, rejected); the final design gives the figures above. Changing the share of
-   contact resistance in Rs moved ff_hot by 0.1 % only. The full_scale row stands in the
-   pending list with its best figure.
+   +12.4 % (scratch, lumped load); a 300 and 400 um pair with the well at vdd gave a 1.083 to
+   1.085 gain ratio between ss_cold and ff_hot with only 12 to 26 mV of tail margin at slow
+   MOS with fast passives (scratch DC sweeps, rejected); the final design gives the figures
+   above. Changing the share of contact resistance in Rs moved ff_hot by 0.1 % only. The
+   full_scale row stands in the pending list with its best figure.
 
 Buffer linearity seen through calibration
    The buffer's INL at the thresholds is 0.047, 0.057 and 0.041 LSB at tt, ss_cold and
